@@ -1,0 +1,116 @@
+"""Build the listed cells"""
+
+import argparse
+import glob
+import os
+import shutil
+import sys
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+
+from gallerycells.diffpair import DiffPair
+from gallerycells.kit import kit as find_kit
+from gallerycells import magic
+
+PRIMITIVES = {"DiffPair": DiffPair}
+GENERATOR = "python -m gallerycells.build"
+
+
+def instances(pattern="blocks/*/instances.toml"):
+    """Every instance of every block table that names a built cell."""
+    found = []
+    for path in sorted(glob.glob(pattern)):
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+        for name, entry in table.items():
+            entry = dict(entry)
+            primitive = entry.pop("primitive", None)
+            cell = entry.pop("cell", None)
+            if primitive not in PRIMITIVES:
+                raise ValueError(f"{path}: instance {name} names unknown primitive {primitive!r}")
+            if cell:
+                found.append((cell, PRIMITIVES[primitive](**entry)))
+    cells = [cell for cell, _ in found]
+    if len(set(cells)) != len(cells):
+        raise ValueError(f"a cell name is given twice: {cells}")
+    return found
+
+
+def probe(primitive, folder, magicrc):
+    """Generate each distinct device once and read back where its terminals are."""
+    lines = ["# device probes", "drc off", "snap internal"]
+    for index, (model, parameters) in enumerate(primitive.probes()):
+        words = " ".join(f"{key} {value}" for key, value in parameters.items())
+        lines += [f"load probe{index} -silent", "box 0 0 0 0",
+                  f"magic::gencell sky130::{model} device {words}", f"save probe{index}"]
+    lines += ["writeall force", f'puts "{magic.DONE}"', "quit -noprompt"]
+    script = os.path.join(folder, "probe.tcl")
+    with open(script, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    magic.run(script, folder, magicrc)
+    return [magic.read_device(folder, f"probe{index}") for index in range(len(primitive.probes()))]
+
+
+def build(cell, primitive, out):
+    """Write the three views of one cell and its GDS under out."""
+    print(f"build: {cell}", flush=True)
+    magicrc = find_kit(primitive.kit).magicrc()
+    folder = os.path.join(out, "run", cell)
+    shutil.rmtree(folder, ignore_errors=True)
+    os.makedirs(os.path.join(folder, "probe"))
+    devices = probe(primitive, os.path.join(folder, "probe"), magicrc)
+
+    # draw the layout
+    script = primitive.draw(cell, devices)
+    tcl = os.path.join(out, "tcl", f"{cell}.tcl")
+    os.makedirs(os.path.dirname(tcl), exist_ok=True)
+    with open(tcl, "w") as handle:
+        handle.write(script.text(magic.DONE))
+    if script.ports != primitive.ports:
+        raise ValueError(f"{cell}: layout ports {script.ports} differ from {primitive.ports}")
+    magic.run(tcl, os.path.join(folder, "layout"), magicrc)
+
+    # collect the views
+    views = {
+        "gds": (os.path.join(folder, "layout", f"{cell}.gds"), f"{cell}.gds"),
+    }
+    for kind, (source, name) in views.items():
+        if not os.path.isfile(source):
+            raise magic.MagicError(f"{cell}: magic wrote no {source}")
+        os.makedirs(os.path.join(out, kind), exist_ok=True)
+        shutil.copy(source, os.path.join(out, kind, name))
+    for kind, text, suffix in (("spice", primitive.netlist(cell), "spice"),
+                               ("xschem", primitive.symbol(GENERATOR), "sym")):
+        os.makedirs(os.path.join(out, kind), exist_ok=True)
+        with open(os.path.join(out, kind, f"{cell}.{suffix}"), "w") as handle:
+            handle.write(text)
+    print(f"build: {cell} done", flush=True)
+    return cell
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Build the cells of the block tables.")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--jobs", "-j", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    args = parser.parse_args(argv)
+    found = instances()
+    if args.cells:
+        unknown = set(args.cells) - {cell for cell, _ in found}
+        if unknown:
+            parser.error(f"unknown cells: {', '.join(sorted(unknown))}")
+        found = [(cell, primitive) for cell, primitive in found if cell in args.cells]
+    with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        jobs = [pool.submit(build, cell, primitive, args.out) for cell, primitive in found]
+        failed = 0
+        for job in jobs:
+            try:
+                job.result()
+            except Exception as error:
+                print(f"build: FAILED {error}", file=sys.stderr, flush=True)
+                failed += 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

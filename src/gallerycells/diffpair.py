@@ -1,0 +1,207 @@
+"""Common-centroid differential pair"""
+
+from dataclasses import dataclass
+
+from gallerycells.geometry import Rect, bound, um
+from gallerycells.guardring import GuardRing
+from gallerycells.kit import SizeError, kit as find_kit
+from gallerycells.views import Mos, Script, subcircuit, symbol
+
+VIA = 260
+TRACK_PITCH = 400
+PATTERN = "DABBAD"
+
+
+@dataclass(frozen=True)
+class DiffPair:
+    """An ABBA pair with a dummy at each end, inside its guard ring.
+
+    w is the width of one finger, fingers the count of fingers on each side.
+    Each side is split into two units of fingers/2, placed as D A B B A D.
+    """
+
+    kind: str
+    w: float
+    l: float
+    fingers: int = 2
+    spacing: float = 0.5
+    clearance: float = 0.5
+    kit: str = "sky130"
+
+    def __post_init__(self):
+        rules = find_kit(self.kit)
+
+        def refuse(name, value, rule, text):
+            raise SizeError(f"DiffPair: {name} = {value} {text} (kit rule {rule.name}, {rule.about})")
+
+        if self.kind not in ("n", "p"):
+            raise SizeError(f"DiffPair: kind {self.kind!r} must be 'n' or 'p'")
+        grid = rules.rule("grid")
+        for name in ("w", "l", "spacing", "clearance"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or round(value * 1000) % 10 or abs(
+                    round(value * 1000) - value * 1000) > 1e-6:
+                refuse(name, value, grid, "um is not on the 0.01 um grid that keeps centred "
+                       "device edges on the 0.005 um manufacturing grid")
+        length = rules.rule("gate_length")
+        if self.l < length.value:
+            refuse("l", self.l, length, f"um is below {length.value} um")
+        width = rules.rule("gate_width")
+        if self.w < width.value:
+            refuse("w", self.w, width, f"um is below {width.value} um")
+        land = rules.rule("via1_land")
+        if self.w < self.least_width:
+            refuse("w", self.w, land, f"um is below {self.least_width} um, the finger height "
+                   f"that three via1 tracks need at the metal2 pitch")
+        if not isinstance(self.fingers, int) or self.fingers < 2 or self.fingers % 2:
+            raise SizeError(f"DiffPair: fingers = {self.fingers!r} must be an even count of at "
+                            f"least 2, because each side is split into two units")
+        space = rules.rule("diff_space")
+        if self.spacing < space.value:
+            refuse("spacing", self.spacing, space, f"um is below {space.value} um")
+        tap = rules.rule("diff_tap_space")
+        if self.clearance < tap.value:
+            refuse("clearance", self.clearance, tap, f"um is below {tap.value} um")
+
+    @property
+    def least_width(self):
+        """Finger width that fits the DA, S and DB tracks with via1 ends."""
+        rules = find_kit(self.kit)
+        end = um(rules.rule("via1_end").value)
+        return (2 * TRACK_PITCH + VIA + 2 * end + 20) / 1000
+
+    @property
+    def model(self):
+        rules = find_kit(self.kit)
+        return rules.nfet if self.kind == "n" else rules.pfet
+
+    @property
+    def body(self):
+        return "VSS" if self.kind == "n" else "VDD"
+
+    @property
+    def ports(self):
+        return ["DA", "DB", "GA", "GB", "S", self.body]
+
+    @property
+    def inputs(self):
+        return ["GA", "GB"]
+
+    def units(self):
+        """Generator parameters of each unit in placement order."""
+        active = self.fingers // 2
+        table = {
+            "D": {"nf": 1, "topc": 1, "botc": 0},
+            "A": {"nf": active, "topc": 1, "botc": 0},
+            "B": {"nf": active, "topc": 0, "botc": 1},
+        }
+        units = []
+        for role in PATTERN:
+            parameters = {"w": f"{self.w:g}", "l": f"{self.l:g}", "m": 1, "guard": 0}
+            parameters.update(table[role])
+            units.append((role, parameters))
+        return units
+
+    def probes(self):
+        """The distinct devices that the layout needs from the kit generator."""
+        seen = []
+        for _, parameters in self.units():
+            if parameters not in seen:
+                seen.append(parameters)
+        return [(self.model, parameters) for parameters in seen]
+
+    def draw(self, cell, devices):
+        """Return the Magic script of the pair; devices maps probe index to Device."""
+        probes = [parameters for _, parameters in self.probes()]
+        script = Script(cell)
+        gap = um(self.spacing)
+
+        # place the units in a row on a common diffusion baseline
+        script.comment("units D A B B A D")
+        placed = []
+        cursor = 0
+        for index, (role, parameters) in enumerate(self.units()):
+            device = devices[probes.index(parameters)]
+            x, y = cursor - device.diff.x0, -device.diff.y0
+            script.gencell(self.model, f"{role}{index}", x, y, parameters)
+            unit = device.moved(x, y)
+            placed.append((role, unit))
+            cursor = unit.diff.x1 + gap
+
+        # find the three track heights inside the contact stripes
+        stripe = placed[1][1].stripes[0]
+        end = um(find_kit(self.kit).rule("via1_end").value)
+        low = stripe.y0 + end + VIA // 2
+        high = stripe.y1 - end - VIA // 2
+        tracks = {"DA": high, "S": (low + high) // 2, "DB": low}
+
+        # land each source and drain on its metal2 track
+        script.comment("source and drain tracks")
+        spans = {}
+        for role, unit in placed:
+            if role == "D":
+                continue
+            for index, bar in enumerate(unit.stripes):
+                net = "S" if index % 2 == 0 else "D" + role
+                y = tracks[net]
+                land = Rect(bar.cx - VIA // 2, y - VIA // 2, bar.cx + VIA // 2, y + VIA // 2)
+                # repeat the stripe's metal1 in the top cell, where Magic checks the via end rule
+                script.paint("metal1", land.grown(0, end))
+                script.paint("via1", land)
+                spans[net] = land if net not in spans else spans[net].union(land)
+        labels = {}
+        for net in ("DA", "DB", "S"):
+            track = spans[net].grown(end, 0)
+            script.paint("metal2", track)
+            labels[net] = ("metal2", track)
+
+        # join the gate pads, A along the top and B along the bottom
+        script.comment("gate strips")
+        for net, role, side in (("GA", "A", "top_pads"), ("GB", "B", "bottom_pads")):
+            pads = [pad for unit_role, unit in placed if unit_role == role for pad in getattr(unit, side)]
+            strip = bound(pads)
+            script.paint("metal1", strip)
+            labels[net] = ("metal1", strip)
+
+        # enclose everything in the ring
+        clearance = um(self.clearance)
+        inner = bound([unit.bbox for _, unit in placed]).grown(clearance)
+        ring = GuardRing("ptap" if self.kind == "n" else "nwell", inner, kit=self.kit)
+        ring.draw(script, label=False)
+        labels[self.body] = ("metal1", ring.metal()[2])
+
+        # tie each dummy to the ring with a metal1 plate
+        script.comment("dummies tied to the ring")
+        left, right = ring.metal()[2], ring.metal()[3]
+        for position, (role, unit) in enumerate(placed):
+            if role != "D":
+                continue
+            plate = bound(unit.stripes + unit.top_pads + unit.bottom_pads)
+            if position == 0:
+                plate = Rect(left.x1 - 10, plate.y0, plate.x1, plate.y1)
+            else:
+                plate = Rect(plate.x0, plate.y0, right.x0 + 10, plate.y1)
+            script.paint("metal1", plate)
+
+        # label the ports in subcircuit order
+        script.comment("ports")
+        for net in self.ports:
+            script.port(net, *labels[net])
+        return script
+
+    def netlist(self, cell):
+        devices = []
+        count = {"A": 0, "B": 0, "D": 0}
+        for role, parameters in self.units():
+            for _ in range(parameters["nf"]):
+                count[role] += 1
+                if role == "D":
+                    terminals = [self.body] * 3
+                else:
+                    terminals = ["D" + role, "G" + role, "S"]
+                devices.append(Mos(f"M{role}{count[role]}", *terminals, self.body,
+                                   self.model, self.w, self.l))
+        return subcircuit(cell, self.ports, devices, f"{cell} ABBA {self.kind}-type pair")
+
+    def symbol(self, generator):
+        return symbol(self.ports, self.inputs, generator)
