@@ -39,8 +39,9 @@ class DiffPair:
         grid = rules.rule("grid")
         for name in ("w", "l", "spacing", "clearance"):
             value = getattr(self, name)
-            if not isinstance(value, (int, float)) or round(value * 1000) % 10 or abs(
-                    round(value * 1000) - value * 1000) > 1e-6:
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise SizeError(f"DiffPair: {name} = {value!r} is not a number of um")
+            if round(value * 1000) % 10 or abs(round(value * 1000) - value * 1000) > 1e-6:
                 refuse(name, value, grid, "um is not on the 0.01 um grid that keeps centred "
                        "device edges on the 0.005 um manufacturing grid")
         length = rules.rule("gate_length")

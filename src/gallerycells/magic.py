@@ -48,8 +48,12 @@ def read_mag(path):
     uses = []
     layer = None
     with open(path) as handle:
-        for line in handle:
-            words = line.split()
+        text = handle.read()
+    if not text.startswith("magic"):
+        raise MagicError(f"{path}: not a Magic layout")
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        try:
             if not words:
                 continue
             if words[0] == "magscale":
@@ -64,6 +68,8 @@ def read_mag(path):
             elif words[0] == "transform" and uses:
                 a, b, c, d, e, f = (int(word) for word in words[1:7])
                 uses[-1]["transform"] = (a, b, round(c * scale), d, e, round(f * scale))
+        except (ValueError, IndexError) as error:
+            raise MagicError(f"{path}:{number}: cannot read {line.strip()!r}") from error
     return layers, uses
 
 

@@ -1,0 +1,74 @@
+"""Cell build through Magic and xschem"""
+
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from gallerycells import DiffPair
+from gallerycells.build import build, instances
+from gallerycells.magic import read_mag
+
+PAIR = DiffPair(kind="n", w=1.5, l=0.5, fingers=2)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    print("building test_pair with Magic")
+    build("test_pair", PAIR, str(out))
+    return out
+
+
+def test_views_are_written(built):
+    for path in ("gds/test_pair.gds", "spice/test_pair.spice", "xschem/test_pair.sym",
+                 "tcl/test_pair.tcl"):
+        assert os.path.getsize(built / path) > 0, path
+
+
+def test_ports_are_labelled_in_order(built):
+    text = (built / "run/test_pair/layout/test_pair.mag").read_text()
+    labels = re.findall(r"^rlabel \S+ -?\d+ -?\d+ -?\d+ -?\d+ \d+ (\S+)\nport (\d+)", text, re.M)
+    assert [name for name, _ in sorted(labels, key=lambda label: int(label[1]))] == PAIR.ports
+
+
+def test_devices_are_generated_by_the_kit(built):
+    _, uses = read_mag(built / "run/test_pair/layout/test_pair.mag")
+    assert len(uses) == 6
+    assert all(use["cell"].startswith("sky130_fd_pr__nfet_g5v0d10v5") for use in uses)
+
+
+def test_symbol_netlists_in_subcircuit_order(built, tmp_path):
+    """Place the symbol in a schematic, netlist it with xschem, and compare pin order."""
+    if shutil.which("xschem") is None:
+        pytest.fail("xschem is not on PATH")
+    symbol = (built / "xschem/test_pair.sym").read_text()
+    (tmp_path / "test_pair.sym").write_text(symbol)
+    lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+             "C {test_pair.sym} 0 0 0 0 {name=x1}"]
+    pins = re.findall(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", symbol, re.M)
+    for index, (x0, y0, x1, y1, name) in enumerate(pins):
+        x, y = (float(x0) + float(x1)) / 2, (float(y0) + float(y1)) / 2
+        lines.append(f"C {{lab_pin.sym}} {x:g} {y:g} 0 0 {{name=p{index} lab=net_{name}}}")
+    (tmp_path / "top.sch").write_text("\n".join(lines) + "\n")
+    (tmp_path / "home" / ".xschem").mkdir(parents=True)
+    rcfile = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/xschem/xschemrc")
+
+    # Read the netlist rather than the exit code, because xschem 3.4 exits with 10 after a good netlist
+    run = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", rcfile, "-o", str(tmp_path),
+                          "top.sch"], cwd=tmp_path, capture_output=True, text=True,
+                         env={**os.environ, "HOME": str(tmp_path / "home")})
+    assert (tmp_path / "top.spice").is_file(), run.stdout + run.stderr
+    netlist = (tmp_path / "top.spice").read_text()
+    instance = re.search(r"^x1 (.*) test_pair$", netlist, re.M).group(1).split()
+    subckt = re.search(r"^\.subckt test_pair (.*)$", (built / "spice/test_pair.spice").read_text(),
+                       re.M).group(1).split()
+    assert instance == [f"net_{name}" for name in subckt]
+    assert ".subckt test_pair" not in netlist
+
+
+def test_block_tables_name_each_cell_once():
+    cells = [cell for cell, _ in instances()]
+    assert {"gc_ota_pair", "gc_clock_pair"} <= set(cells)
