@@ -15,7 +15,7 @@ layout:
 
 # Refresh the committed symbols from the last build
 symbols: layout
-	cp build/xschem/*.sym xschem/
+	cp build/xschem/*.sym xschem/primitives/
 
 $(VENV)/done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
