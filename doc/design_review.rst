@@ -1,0 +1,291 @@
+Design review table
+===================
+
+This table holds each fault found in the plan of the Q-meter, one row per
+fault. Rows R1 to R14 are the findings of the design review of the plan. Rows
+C1 to C5 are the second reading of the plan, cases 1 to 5, and each of them is
+the same fault as one or two R rows, which its fix column names. Read a row
+from left to right: the failing case, its severity in the words of the design
+review of the plan, the fix that the architecture plan now holds, and the test
+or run that must show the fault gone. Where a later finding broke an earlier
+fix (R10, R11 and R13), the earlier row names the row that replaces it.
+
+Only the first layout cells are built today. These are the DiffPair and
+GuardRing primitives and the pair cells ``gc_ota_pair`` and
+``gc_clock_pair``, which ``signoff run signoff/gc_qmeter.toml`` checks for
+DRC, LVS and extraction, together with the planted ``pair_spacing`` fault that
+DRC must catch. When a row says "not built yet", you will find its keys in
+``signoff/pending``, which CI prints, and the row stays open until the planned
+run exists and passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 12 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - With DC feedback closed at the input common mode, the ``ota_ac``
+       output sat at VTH1 (0.15 V at 3.0 V, 0.275 V at 5.5 V), below the
+       NMOS cascode floor of about 0.45 V. The cascode and sink left
+       saturation and the gain fell to 11 to 26 dB at each VTH1 point.
+     - binding row fails everywhere
+     - A DC source in series with the feedback inductor holds the output at
+       its in-circuit levels (rectifier input in track, buffer trip in
+       compare) while the inputs stay at VTH1 and VTH2. The testbench prints
+       the lower gain, and sizing rejects a bench output level outside the
+       output swing.
+     - Not built yet (``gc_qmeter:spec:ota_dc_gain``,
+       ``gallerycells:part:sizing``). Planned as ``ota_ac`` at ``ss_3v0_hot``
+       with ``--at vdd=3.0,temp=-40`` at VTH1, and a sizing test of the swing
+       check.
+   * - R2
+     - The ``swapped_phases`` fault had no switch to swap, because the hold
+       capacitor stays on OTA P in both phases. Swapping PHI by hand broke the
+       sequence, no count came out and the testbench crashed, which is no
+       catch.
+     - required proof impossible
+     - The offset switch is the multiplexer at OTA N (S_in on PHI, S_ref on
+       PHI_B), and the patch exchanges their phase nets in a copy of the
+       instance table and generator. The ring-down prints a figure for counts
+       of 0 and 1, and the fault shows as a Q error. R13 adds the fixed stop
+       time.
+     - Not built yet (``gallerycells:fault:swapped_phases``,
+       ``gallerycells:part:ringdown_analysis``). Planned as the
+       ``swapped_phases`` fault caught by ``spec:q_error``, and a test that
+       counts of 0 and 1 print a figure.
+   * - R3
+     - With a 1:1 rectifier mirror, the mirror pole falls with rectifier
+       current. At 3.0 V and the V2 amplitude the current stays below
+       0.69 uA, and the peak loop has 29 to 38 degrees of PM, down to 13 to
+       16 degrees at 0.12 uA just before the peak.
+     - binding row fails
+     - The mirror divides by five (k = 0.2) and the OTA sources up to 31 uA,
+       which keeps the mirror input pole above the loop crossover (about 55
+       degrees at 0.12 uA and 125 C). Sizing holds
+       I_rect >= 2.4 k^2 n Vt C_g gm / C_H, and ``peak_loop`` runs at
+       0.12 uA and 6 uA.
+     - Not built yet (``gc_qmeter:spec:peak_loop_pm``,
+       ``gallerycells:cell:cascode_mirror``, ``gallerycells:part:sizing``). Planned
+       as ``peak_loop`` at ``ss_3v0_hot`` and ``fs_5v5_hot`` at both
+       currents, and a sizing test of the pole condition.
+   * - R4
+     - The gate of the rectifier output cascode followed the OTA output and
+       fell from 0.94 V to 0 V after the peak, coupling charge onto HOLD
+       (-5.6 mV at 0.15 V, -7.5 mV at 0.05 V and -1.8 mV at 1.22 V, tt,
+       27 C). The shift comes after the sample, and cancellation cannot
+       remove it.
+     - binding residual rows fail
+     - A wide-swing cascode mirror takes the output cascode gate from a fixed
+       bias, and the clamp stays on the mirror input. Sizing holds the charge
+       injected onto C_H below 0.5 mV.
+     - Not built yet (``gc_qmeter:spec:offset_residual_v1``,
+       ``gc_qmeter:spec:offset_residual_v2``, ``gallerycells:part:sizing``).
+       Planned as a two-device transient in ``tests/cases`` with the 0.5 mV
+       bound, and ``peak_offset`` at VTH1 and VTH2 at 3.0 V, sf cold and fs
+       hot.
+   * - R5
+     - The locked rows imply 305 bench runs and the faults 55 more. At about
+       4 s of model load per run and 54 s per ring-down, the benches alone
+       took 35 to 62 minutes on 2 cores, against 60 minutes for the whole CI
+       run.
+     - CI fails
+     - CI is budgeted for a 2-core machine at 100 CPU-minutes. The ring-down
+       stops at the V2 decision and ``gc_qmeter`` may be extracted with C
+       only. ``.ci/run`` prints the wall time of each step, and the cost of
+       each bench per run is measured when the bench is added.
+     - In part, ``.ci/run`` under ``taskset -c 0,1`` with step times recorded
+       in the CI budget document, for the layout cells built so far. The bench
+       and fault load is not built yet (``gallerycells:review:C5``).
+   * - R6
+     - The ``booster_short`` patch joined the booster output to the cascode
+       gate, which is already the same net. The netlist did not change and
+       LVS passed the patched copy.
+     - required proof impossible
+     - The patch joins the booster output to the cascode source (the booster
+       input), two distinct nets. A test checks that the patched netlist
+       differs from the original.
+     - Not built yet (``gallerycells:fault:booster_short``,
+       ``gallerycells:cell:gc_ota``). Planned as the ``booster_short`` fault
+       caught by ``lvs``, with the netlist difference test.
+   * - R7
+     - HOLD was precharged from VCM, which is also the clock comparator
+       reference. From a 20 kohm, 10 pF source at 3.0 V, precharging 2 pF
+       from 0.15 V dips VCM by about 0.22 V as CLK falls. VIN crosses VCM
+       again for about 90 ns, CLK toggles twice and the count starts early.
+     - binding row fails in use
+     - HOLD is precharged from a separate pin, VPRE. Each ring-down testbench
+       drives VCM and VPRE through 20 kohm with 10 pF.
+     - The dip alone is shown by ``tests/test_precharge_dip.py`` (row C2).
+       The ring-down is not built yet (``gc_qmeter:spec:q_error``,
+       ``gallerycells:cell:gc_clock_comparator``) and is planned as
+       ``qmeter_ring_down`` at ``ss_3v0_hot`` with the 20 kohm sources, and
+       ``clock_noise`` counting extra toggles.
+   * - R8
+     - The ring-down started from one amplitude. With the ideal count
+       shortened from 101.06 to 99.6, one start counts 100 (-1.05 %, pass)
+       and another 99 (-2.04 %, fail), and 40 % of real starts can miss 2 %
+       while a fixed start passes at each corner.
+     - binding row hidden
+     - The testbench reports, beside the counted error, the worst count that
+       the V1 and V2 trip amplitudes allow over one decrement of starting
+       amplitude. R11 replaces the way the trip amplitudes are found.
+     - Not built yet (``gc_qmeter:spec:q_error``,
+       ``gallerycells:part:ringdown_analysis``). Planned as
+       ``qmeter_ring_down`` printing the worst ``q_error_pct``, and a unit
+       test of the worst-count arithmetic with counts just either side of the
+       limit.
+   * - R9
+     - The offset testbench compared against a held input with no time limit.
+       At 200 kHz the compare phase lasts 2.5 us, and slewing the OTA output
+       by 2.75 V on 0.8 pF at 350 uS needs about 2.5 mV of overdrive, while a
+       20 us compare shows 0.3 mV and passes.
+     - binding row hidden
+     - ``peak_offset`` tracks a 200 kHz sine with its trough at VTH1, then
+       VTH2, and reads CMP within the 2.5 us compare while the reference ramps
+       by 20 mV. The output buffer trips 0.3 V from the OTA output level at
+       the end of track. R10 replaces the reference ramp.
+     - Not built yet (``gc_qmeter:spec:offset_residual_v1``,
+       ``gc_qmeter:spec:offset_residual_v2``, ``gallerycells:part:sizing``).
+       Planned as ``peak_offset`` at ``ss_3v0_hot`` and ``ff_5v5_cold``, and
+       a sizing test of the compare-speed budget.
+   * - R10
+     - The R9 fix ramped the reference by 20 mV in 2.5 us. Past the crossing
+       the output grows as gm r t^2 / 2C and reaches the 0.3 V trip only
+       after 0.41 us at 350 uS (0.49 us at 251 uS), and by then the ramp has
+       moved 3.3 to 3.9 mV, even with an ideal OTA.
+     - binding residual rows fail at every corner
+     - ``peak_offset`` holds the reference constant in each compare and
+       bisects it over 8 short runs of the same sample, reading CMP at the
+       latch instant. A search that finds no trip prints a failing figure.
+     - Not built yet (``gc_qmeter:spec:offset_residual_v1``,
+       ``gc_qmeter:spec:offset_residual_v2``,
+       ``gallerycells:cell:gc_peak_compare``). Planned as a test of the bisection
+       on a planted step, and a unit test of a search with no trip.
+   * - R11
+     - The R8 fix took the trip amplitudes from the envelope at the SEL and
+       stop decisions, which lie n periods apart by construction. Their ratio
+       is then exp(pi n/Q), and envelope noise alone picks the worst count
+       (99.6 counted as 100 reads -1.05 %, 100.3 counted as 100 reads
+       -2.04 %).
+     - binding q_error row hidden or failed by noise
+     - The effective V1 and V2 amplitudes are found by bisecting the
+       amplitude of a steady 200 kHz sine through the whole cell with the
+       offset planted. The worst of floor and ceil of n_eff is reported beside
+       the counted error.
+     - Not built yet (``gc_qmeter:spec:q_error``,
+       ``gallerycells:cell:gc_qmeter``, ``gallerycells:part:sizing``). Planned as
+       ``qmeter_ring_down`` printing ``v1_eff`` and ``v2_eff``, and a sizing
+       test of the worst-count arithmetic either side of 2 %.
+   * - R12
+     - ``peak_offset`` printed the residual of larger magnitude over both
+       thresholds. With r(VTH2) ~ N(0.2, 0.65) mV and r(VTH1) ~ N(0.1,
+       0.3) mV, the true VTH2 statistic is 2.15 mV (fail) while the printed
+       figure gives 1.72 mV (pass).
+     - binding mismatch row hidden
+     - The testbench prints a signed residual for each threshold, and each
+       threshold has a separate row and systematic row in the specification.
+       Mismatch rows run at all five corners.
+     - Not built yet (``gc_qmeter:spec:offset_residual_v1``,
+       ``gc_qmeter:spec:offset_residual_v2``,
+       ``gc_qmeter:spec:offset_residual_systematic_v1``,
+       ``gc_qmeter:spec:offset_residual_systematic_v2``).
+   * - R13
+     - With PHI and PHI_B exchanged, HOLD is driven to VTH1 in track and
+       compared with VIN above VCM. CMP stays 0, SEL and the stop never come,
+       and the ring-down had no figure to print.
+     - required proof impossible
+     - The ring-down ends at a fixed stop time of 1.5 times the ideal
+       duration. A missing SEL or stop prints n_count = 0 and
+       q_error_pct = -100.
+     - Not built yet (``gallerycells:fault:swapped_phases``,
+       ``gallerycells:part:ringdown_analysis``). Planned as the
+       ``swapped_phases`` fault, and a post-script test with no decision
+       events.
+   * - R14
+     - A ring-down that started with CLK high latched a compare with no
+       precharge or track before it, CMP read 1 and SEL was set a quarter
+       period in. Counts of 102 or 103 (+0.93 % or +1.92 %) came out, and in
+       use a first peak below V1 read -6.7 % and one below V2 read Q near 2,
+       with no flag.
+     - binding q_error row fails
+     - The sequencer arms only after a whole precharge, track and compare
+       cycle whose VTH1 decision found the peak above V1. Otherwise it flags
+       NOSTART instead of a count.
+     - Not built yet (``gallerycells:part:sequencer``,
+       ``gc_qmeter:spec:q_error``). Planned as sequencer tests for both
+       starting phases and for first peaks below V1 and below V2, and
+       ``qmeter_ring_down`` starting with CLK high.
+   * - C1
+     - The track loop was treated as one integrator, but at 3.0 V near V2 the
+       rectifier current stays below 0.69 uA, the mirror gm below about
+       19 uS and its pole near 24 Mrad/s, against gm/C_H = 175 Mrad/s. The
+       PM is about 21 degrees, and about 8 degrees at 0.1 uA. The low current
+       of ``peak_loop`` was undefined, and a value such as 6 uA could pass
+       the row.
+     - binding row fails
+     - Same fault as R3. The mirror divides by five (k = 0.2) to keep its
+       pole above the crossover down to 0.12 uA, the current just before the
+       peak at the V2 amplitude and 3.0 V, and ``peak_loop`` measures at
+       0.12 uA and 6 uA.
+     - Not built yet (``gallerycells:review:C1``,
+       ``gc_qmeter:spec:peak_loop_pm``).
+   * - C2
+     - VCM was both the precharge source and the clock comparator reference,
+       with no source impedance stated. From 20 kohm and 10 pF at 3.0 V,
+       precharging 2 pF from 0.15 V dips VCM by 0.225 V (hand calculation)
+       while VIN, just below
+       1.5 V and falling at 1.7 V/us, goes above VCM again for about 90 ns.
+       CLK can toggle once more and the count starts early, while benches
+       with an ideal VCM pass.
+     - binding row fails in use
+     - Same fault as R7. HOLD is precharged from the VPRE pin, VCM and VPRE
+       each come from a source of at most 20 kohm, and each ring-down
+       testbench drives both through 20 kohm with 10 pF.
+     - ``tests/test_precharge_dip.py`` runs
+       ``tests/cases/precharge_vcm_dip.spice`` in ngspice. It shows a
+       0.223 V dip on VCM (within 5 % of the hand calculation), VIN above
+       VCM again for 90 ns with three crossings instead of one, and no dip on
+       VCM when VPRE does the precharge. The ring-down
+       with 20 kohm sources is not built yet (``gallerycells:review:C2``).
+   * - C3
+     - The Q error row used one starting amplitude. If lag and threshold
+       errors shorten the ideal count from 101.06 to 99.6, the meter counts
+       100 (Q = 197.9, -1.05 %, pass) or 99 (Q = 195.9, -2.04 %, fail),
+       depending on the start.
+     - binding row hidden
+     - Same fault as R8 and R11. ``qmeter_ring_down`` finds the effective V1
+       and V2 amplitudes by bisecting a steady sine through the whole cell,
+       and prints the worst of floor and ceil of n_eff beside the counted
+       error.
+     - Not built yet (``gallerycells:review:C3``, ``gc_qmeter:spec:q_error``).
+   * - C4
+     - Compare lasts 2.5 us in use, and the OTA output must rise from near
+       VSS to the buffer threshold of about 2.75 V at 5.5 V. On 0.79 pF that
+       takes 0.87 uA, or 2.5 mV of input at 350 uS, while a 20 us static
+       compare shows about 0.3 mV and passes.
+     - binding row hidden
+     - Same fault as R9 and R10. ``peak_offset`` tracks a 200 kHz trough at
+       VTH1, then VTH2, and reads CMP at the latch instant of a 2.5 us compare
+       against a constant, bisected reference. The buffer trips 0.3 V from the
+       end-of-track level of the OTA output, and a signed residual is printed
+       for each threshold (R12).
+     - Not built yet (``gallerycells:review:C4``,
+       ``gc_qmeter:spec:offset_residual_v1``,
+       ``gc_qmeter:spec:offset_residual_v2``).
+   * - C5
+     - The benches (12 min) and faults (10 min) planned on 8 cores take
+       88 min on 2 cores. With install, pytest, DRC, LVS and extraction the
+       total is 106 to 136 min against the 60 min limit.
+     - CI fails
+     - Same fault as R5. CI is budgeted for 2 cores at 100 CPU-minutes, the
+       ring-down stops at the V2 decision and ``gc_qmeter`` may be extracted
+       with C only. ``.ci/run`` prints the wall time of each step, and the
+       cost of each bench per run is measured when the bench is added.
+     - In part, ``.ci/run`` under ``taskset -c 0,1`` with step times recorded
+       in the CI budget document, for the layout cells built so far. The bench
+       and fault load is not built yet and stays open under
+       ``gallerycells:review:C5``.

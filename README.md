@@ -1,0 +1,149 @@
+# gallerycells
+
+gallerycells is a Python 3.11 library of SKY130 layout primitives for
+thick-oxide (5 V) analog design. Each primitive is a class whose parameters are
+device sizes and counts. For one set of parameters it writes three views of a
+named cell: a Magic Tcl script that places the kit's own generated devices
+(`magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5` and
+`pfet_g5v0d10v5`) and wires and labels them, a SPICE subcircuit with flat
+devices (dummies included), and an xschem symbol whose pins follow the
+subcircuit. The library is proved by one block built only from these
+primitives, an on-chip quality-factor meter for MEMS resonators (gc_qmeter),
+signed off after layout and extraction.
+
+Two primitives exist today, DiffPair and GuardRing, and two cells are built
+from them. The rest of the Q-meter is listed as open in `signoff/pending`.
+
+## Set-up
+
+On a fresh machine with the tools below, these two commands are all you need:
+
+```
+make signoff    # build every cell into build/ and run the sign-off
+make test       # run the tests
+```
+
+Both create a Python venv in `.venv` on first use and install the package
+into it with numpy and pytest from PyPI.
+
+The project needs these tools on PATH, and `PDK_ROOT` pointing at a folder
+that holds `sky130A`:
+
+| tool | used for |
+| --- | --- |
+| `signoff` | the sign-off: DRC, LVS, extraction, testbenches, faults and the lock of the specification |
+| Magic | running the generated Tcl with the kit's magicrc, GDS output |
+| netgen, KLayout | called by `signoff` for LVS and DRC |
+| ngspice | testbenches and the tests in `tests/cases` |
+| xschem | symbols and schematics |
+| Python 3.11 | the library (the build itself needs only the standard library) |
+
+Only a run of `signoff run signoff/gc_qmeter.toml` whose last line is
+SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, which means
+that everything that failed is listed in `signoff/pending`.
+
+## Built cells
+
+The cells are declared in the instance tables of the blocks that use them
+(`blocks/NAME/instances.toml`). `make` reads every table and builds each
+instance that names a cell.
+
+| cell | block | primitive | type | finger W/L (um) | fingers per side | body |
+| --- | --- | --- | --- | --- | --- | --- |
+| gc_ota_pair | gc_ota (input pair) | DiffPair | PMOS | 5 / 1 | 4 | VDD (N-well ring) |
+| gc_clock_pair | gc_clock_comparator (input pair) | DiffPair | NMOS | 2 / 1 | 2 | VSS (P-tap ring) |
+
+These sizes are first estimates. The sizing code will recompute them.
+
+Each build writes these files:
+
+| file | contents |
+| --- | --- |
+| `build/tcl/CELL.tcl` | the Magic script |
+| `build/gds/CELL.gds` | the layout, written by Magic |
+| `build/spice/CELL.spice` | the subcircuit that LVS compares with the layout |
+| `build/xschem/CELL.sym` | the symbol, also committed in `xschem/primitives/` |
+| `build/run/CELL/` | the Magic run folder of the cell, with its log |
+
+Cells are built in parallel (`make layout JOBS=N`), one run folder each.
+
+## DiffPair
+
+A DiffPair is a common-centroid pair of two sides, A and B, placed in one row
+as D A B B A D. Each side is split into two units of `fingers/2` fingers, and
+the dummy (D) at each end is a single finger of the same W and L.
+
+| parameter | meaning | legal values |
+| --- | --- | --- |
+| `kind` | `"n"` or `"p"` | |
+| `w` | finger width, um | at least 1.25 (0.42 is the kit minimum, diff/tap.2) |
+| `l` | gate length, um | at least 0.5 (poly.13) |
+| `fingers` | fingers on each side | even, at least 2 |
+| `spacing` | diffusion gap between units, um | at least 0.30 (diff/tap.15a), default 0.5 |
+| `clearance` | gap from the devices to the ring, um | at least 0.37 (diff/tap.15b), default 0.5 |
+| `kit` | process kit | `"sky130"` |
+
+W, L, spacing and clearance must lie on a 0.01 um grid, because the kit
+generator centres each device and its half-sizes must stay on the 0.005 um
+manufacturing grid. The least finger width of 1.25 um comes from the routing:
+the drains of A and B and the common source run on three metal2 tracks across
+the fingers, and each track lands on the contact stripes with a via1.
+
+| port | layer | connects |
+| --- | --- | --- |
+| DA, DB | metal2 | drains of side A and side B |
+| GA, GB | metal1 | gates of side A (strip along the top) and side B (along the bottom) |
+| S | metal2 | common source |
+| VSS or VDD | metal1 | the guard ring, the body and both dummies |
+
+The dummies are shorted to the body with a metal1 plate over each of them.
+An n-type pair sits inside a closed P-tap ring (VSS). A p-type pair sits in one
+N-well with a closed N-tap ring (VDD).
+
+Each generator refuses an illegal size with a `SizeError` that names the
+parameter, the limit and the kit rule, for example:
+
+```
+>>> from gallerycells import DiffPair
+>>> DiffPair(kind="n", w=2.0, l=0.45)
+SizeError: DiffPair: l = 0.45 um is below 0.5 um (kit rule poly.13, least gate length of a 5 V transistor)
+```
+
+A kit other than sky130 is refused with a `KitError`.
+
+## GuardRing
+
+GuardRing draws a closed ring whose inner edge lies on a given box: a P-tap ring
+(`"ptap"`, net VSS) or an N-tap ring in an N-well that covers the ring and
+everything inside it (`"nwell"`, net VDD). The tap is 0.41 um wide by default
+and may not be narrower (a 0.17 um contact with 0.12 um of tap on each side,
+licon.1 and licon.7). The ring carries local interconnect and metal1 all
+round.
+
+## Verification
+
+`signoff/gc_qmeter.toml` lists the built cells with `parasitics = "rc"` and
+includes `signoff/gc_qmeter.limits.toml`, a copy of the locked specification
+that `signoff` compares with the lock. The rebuilt check holds the committed
+symbols in `xschem/primitives/` to the ones just built; after a change to a
+primitive, run `make symbols` and commit them.
+
+The planted fault `pair_spacing` (`tests/faults/pair_spacing.patch`) moves the
+pair's units closer than the kit allows, and DRC must catch it.
+
+`.ci/run` installs what it uses, checks that the tools are present, builds
+the cells, runs `make test` and `signoff run` whole, and prints the open items
+and the wall time of each step. The step times are kept in
+`doc/ci_budget.rst`, and the findings of the design review of the plan with
+the test or run that covers each are in `doc/design_review.rst`.
+
+## Repository
+
+| path | contents |
+| --- | --- |
+| `src/gallerycells/` | primitives, the cell builder and the Magic reader |
+| `blocks/NAME/instances.toml` | instance table of each block |
+| `xschem/primitives/` | generated symbols of the built cells |
+| `signoff/` | sign-off configuration, the specification copy and `pending` |
+| `tests/` | pytest tests, `cases/` (inputs the project writes), `faults/` (planted bugs) |
+| `doc/` | CI budget and the design review table |
