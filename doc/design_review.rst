@@ -237,8 +237,7 @@ run exists and passes.
      - VCM was both the precharge source and the clock comparator reference,
        with no source impedance stated. From 20 kohm and 10 pF at 3.0 V,
        precharging 2 pF from 0.15 V dips VCM by 0.225 V (hand calculation)
-       while VIN, just below
-       1.5 V and falling at 1.7 V/us, goes above VCM again for about 90 ns.
+       while VIN, just below 1.5 V and falling at 1.7 V/us, goes above VCM again for about 90 ns.
        CLK can toggle once more and the count starts early, while benches
        with an ideal VCM pass.
      - binding row fails in use
@@ -249,8 +248,8 @@ run exists and passes.
        ``tests/cases/precharge_vcm_dip.spice`` in ngspice. It shows a
        0.223 V dip on VCM (within 5 % of the hand calculation), VIN above
        VCM again for 90 ns with three crossings instead of one, and no dip on
-       VCM when VPRE does the precharge. The ring-down
-       with 20 kohm sources is not built yet (``gallerycells:review:C2``).
+       VCM when VPRE does the precharge. The ring-down with
+       20 kohm sources is not built yet (``gallerycells:review:C2``).
    * - C3
      - The Q error row used one starting amplitude. If lag and threshold
        errors shorten the ideal count from 101.06 to 99.6, the meter counts

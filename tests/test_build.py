@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from gallerycells import DiffPair
+from gallerycells import DiffPair, SizeError
 from gallerycells.build import build, instances
 from gallerycells.magic import read_mag
 
@@ -72,3 +72,35 @@ def test_symbol_netlists_in_subcircuit_order(built, tmp_path):
 def test_block_tables_name_each_cell_once():
     cells = [cell for cell, _ in instances()]
     assert {"gc_ota_pair", "gc_clock_pair"} <= set(cells)
+
+
+def table(tmp_path, text):
+    path = tmp_path / "instances.toml"
+    path.write_text(text)
+    return (str(path),)
+
+
+def test_unknown_primitive_fails(tmp_path):
+    with pytest.raises(ValueError, match="unknown primitive"):
+        instances(table(tmp_path, '[x]\nprimitive = "Pair"\ncell = "c"\n'))
+
+
+def test_cell_named_twice_fails(tmp_path):
+    entry = '[{0}]\nprimitive = "DiffPair"\ncell = "c"\nkind = "n"\nw = 2.0\nl = 1.0\n'
+    with pytest.raises(ValueError, match="given twice"):
+        instances(table(tmp_path, entry.format("a") + entry.format("b")))
+
+
+def test_garbled_table_fails(tmp_path):
+    with pytest.raises(ValueError):
+        instances(table(tmp_path, '[x\nprimitive = "DiffPair"\n'))
+
+
+def test_illegal_size_in_table_fails(tmp_path):
+    with pytest.raises(SizeError, match="poly.13"):
+        instances(table(tmp_path, '[x]\nprimitive = "DiffPair"\ncell = "c"\nkind = "n"\nw = 2.0\nl = 0.3\n'))
+
+
+def test_no_tables_fail(tmp_path):
+    with pytest.raises(ValueError, match="no instance tables"):
+        instances((str(tmp_path / "none" / "*.toml"),))

@@ -16,10 +16,16 @@ PRIMITIVES = {"DiffPair": DiffPair}
 GENERATOR = "python -m gallerycells.build"
 
 
-def instances(pattern="blocks/*/instances.toml"):
-    """Every instance of every block table that names a built cell."""
+TABLES = ("blocks/*/instances.toml", "cells/*.toml")
+
+
+def instances(patterns=TABLES):
+    """Every instance of every table that names a built cell."""
     found = []
-    for path in sorted(glob.glob(pattern)):
+    paths = sorted(path for pattern in patterns for path in glob.glob(pattern))
+    if not paths:
+        raise ValueError(f"no instance tables match {patterns}")
+    for path in paths:
         with open(path, "rb") as handle:
             table = tomllib.load(handle)
         for name, entry in table.items():

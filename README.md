@@ -45,8 +45,8 @@ that everything that failed is listed in `signoff/pending`.
 ## Built cells
 
 The cells are declared in the instance tables of the blocks that use them
-(`blocks/NAME/instances.toml`). `make` reads every table and builds each
-instance that names a cell.
+(`blocks/NAME/instances.toml`) and in `cells/*.toml`. `make` reads every
+table and builds each instance that names a cell.
 
 | cell | block | primitive | type | finger W/L (um) | fingers per side | body |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -54,6 +54,11 @@ instance that names a cell.
 | gc_clock_pair | gc_clock_comparator (input pair) | DiffPair | NMOS | 2 / 1 | 2 | VSS (P-tap ring) |
 
 These sizes are first estimates. The sizing code will recompute them.
+
+Four more pair cells in `cells/size_limits.toml` are built and signed off to
+show that the limits of the DiffPair parameters are clean in DRC and LVS:
+both kinds at the least legal W, L, spacing and clearance, a large NMOS pair
+(W/L = 10/4, 8 fingers per side) and a PMOS pair of uneven sizes.
 
 Each build writes these files:
 
@@ -143,6 +148,7 @@ the test or run that covers each are in `doc/design_review.rst`.
 | --- | --- |
 | `src/gallerycells/` | primitives, the cell builder and the Magic reader |
 | `blocks/NAME/instances.toml` | instance table of each block |
+| `cells/` | instance tables of cells that no block uses, such as the size limits |
 | `xschem/primitives/` | generated symbols of the built cells |
 | `signoff/` | sign-off configuration, the specification copy and `pending` |
 | `tests/` | pytest tests, `cases/` (inputs the project writes), `faults/` (planted bugs) |
