@@ -1,0 +1,90 @@
+CI budget
+=========
+
+``.ci/run`` must end within 60 minutes, also on a machine with two cores.
+The plan budgets the whole run at 100 CPU-minutes, which is 50 minutes of wall
+time on two cores with some margin. Each step of ``.ci/run`` prints its wall
+time, and this page keeps the times of the last measured runs so that you can
+see how much of the hour each new cell, testbench or fault takes.
+
+Measured runs
+-------------
+
+Both runs below were made on a fresh clone of commit 76d5a4e (six layout
+cells, one fault, no testbenches yet) with an empty HOME. The first used all
+eight cores of the machine (``.ci/run``), the second was held to two cores
+(``taskset -c 0,1 .ci/run``, so ``nproc`` and ``-j`` are 2).
+
+.. list-table:: Step times, seconds of wall time
+   :header-rows: 1
+
+   * - step
+     - 8 cores
+     - 2 cores
+     - what it does
+   * - packages
+     - 0
+     - 0
+     - Debian packages (make, patch, rsync) were already present
+   * - tools
+     - 0
+     - 0
+     - checks for magic, netgen, ngspice, klayout, xschem and signoff
+   * - python
+     - 15
+     - 15
+     - venv in ``.venv`` with numpy and pytest from PyPI
+   * - layout
+     - 1
+     - 3
+     - ``make layout``, six cells through Magic
+   * - test
+     - 2
+     - 2
+     - ``make test``, 44 pytest tests
+   * - signoff
+     - 18
+     - 24
+     - ``signoff run signoff/gc_qmeter.toml`` whole
+   * - total
+     - 36
+     - 44
+     - against 3600 s
+
+Inside the 2-core signoff step, DRC took 9 s, LVS 5 s, extraction 6 s and the
+``pair_spacing`` fault (a patched copy, its layout rebuilt and DRC run again)
+14 s. On eight cores the same checks took 6 s, 1 s, 2 s and 11 s.
+
+Plan against measurement
+------------------------
+
+The plan sets these shares of the 100 CPU-minutes. Only the layout share can
+be compared today, because no testbench exists yet.
+
+.. list-table:: Planned CPU-minutes
+   :header-rows: 1
+
+   * - step
+     - planned
+     - measured on 2 cores
+   * - install and build
+     - 8
+     - 0.6 (wall time, 18 s)
+   * - pytest
+     - 5
+     - under 0.1
+   * - DRC, LVS, extraction of all cells
+     - 14
+     - 0.7 for the six pair cells (wall time, 20 s)
+   * - testbenches at corners and samples
+     - 52
+     - not built yet
+   * - faults
+     - 21
+     - 0.5 for ``pair_spacing`` (wall time, 14 s)
+
+The testbench and fault load of the plan is what decides whether the hour
+holds on two cores. It stays open in ``signoff/pending`` under
+``gallerycells:review:C5`` until the testbenches exist and a 2-core run has
+been timed with them. Each testbench's cost per run must be measured and added
+here when it is added to the configuration.
