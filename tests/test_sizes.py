@@ -14,7 +14,7 @@ def pair(**change):
 
 @pytest.mark.parametrize("name, legal, illegal, says", [
     ("l", 0.5, 0.49, "poly.13"),
-    ("w", 1.25, 1.24, "via1 tracks"),
+    ("w", 1.23, 1.22, "via1 tracks"),
     ("spacing", 0.3, 0.29, "diff/tap.15a"),
     ("clearance", 0.37, 0.36, "diff/tap.15b"),
 ])

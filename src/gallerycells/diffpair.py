@@ -7,8 +7,6 @@ from gallerycells.guardring import GuardRing
 from gallerycells.kit import SizeError, kit as find_kit
 from gallerycells.views import Mos, Script, subcircuit, symbol
 
-VIA = 260
-TRACK_PITCH = 400
 PATTERN = "DABBAD"
 
 
@@ -66,10 +64,13 @@ class DiffPair:
 
     @property
     def least_width(self):
-        """Finger width that fits the DA, S and DB tracks with via1 ends."""
+        """Finger width that fits the DA, S and DB tracks with via1 ends, rounded up to 0.01 um."""
         rules = find_kit(self.kit)
+        land = um(rules.rule("via1_land").value)
+        pitch = land + um(rules.rule("met2_space").value)
         end = um(rules.rule("via1_end").value)
-        return (2 * TRACK_PITCH + VIA + 2 * end + 20) / 1000
+        need = 2 * pitch + land + 2 * end
+        return -(-need // 10) * 10 / 1000
 
     @property
     def model(self):
@@ -130,11 +131,14 @@ class DiffPair:
             cursor = unit.diff.x1 + gap
 
         # find the three track heights inside the contact stripes
+        rules = find_kit(self.kit)
         stripe = placed[1][1].stripes[0]
-        end = um(find_kit(self.kit).rule("via1_end").value)
-        low = stripe.y0 + end + VIA // 2
-        high = stripe.y1 - end - VIA // 2
-        tracks = {"DA": high, "S": (low + high) // 2, "DB": low}
+        land = um(rules.rule("via1_land").value)
+        end = um(rules.rule("via1_end").value)
+        low = stripe.y0 + end + land // 2
+        high = stripe.y1 - end - land // 2
+        middle = low + (high - low) // 10 * 5
+        tracks = {"DA": high, "S": middle, "DB": low}
 
         # land each source and drain on its metal2 track
         script.comment("source and drain tracks")
@@ -145,11 +149,12 @@ class DiffPair:
             for index, bar in enumerate(unit.stripes):
                 net = "S" if index % 2 == 0 else "D" + role
                 y = tracks[net]
-                land = Rect(bar.cx - VIA // 2, y - VIA // 2, bar.cx + VIA // 2, y + VIA // 2)
-                # repeat the stripe's metal1 in the top cell, where Magic checks the via end rule
-                script.paint("metal1", land.grown(0, end))
-                script.paint("via1", land)
-                spans[net] = land if net not in spans else spans[net].union(land)
+                via = Rect(bar.cx - land // 2, y - land // 2, bar.cx + land // 2, y + land // 2)
+
+                # Repeat the stripe's metal1 in the top cell, where Magic checks the via end rule
+                script.paint("metal1", via.grown(0, end))
+                script.paint("via1", via)
+                spans[net] = via if net not in spans else spans[net].union(via)
         labels = {}
         for net in ("DA", "DB", "S"):
             track = spans[net].grown(end, 0)

@@ -81,7 +81,7 @@ the dummy (D) at each end is a single finger of the same W and L.
 | parameter | meaning | legal values |
 | --- | --- | --- |
 | `kind` | `"n"` or `"p"` | |
-| `w` | finger width, um | at least 1.25 (0.42 is the kit minimum, diff/tap.2) |
+| `w` | finger width, um | at least 1.23 (0.42 is the kit minimum, diff/tap.2) |
 | `l` | gate length, um | at least 0.5 (poly.13) |
 | `fingers` | fingers on each side | even, at least 2 |
 | `spacing` | diffusion gap between units, um | at least 0.30 (diff/tap.15a), default 0.5 |
@@ -90,7 +90,7 @@ the dummy (D) at each end is a single finger of the same W and L.
 
 W, L, spacing and clearance must lie on a 0.01 um grid, because the kit
 generator centres each device and its half-sizes must stay on the 0.005 um
-manufacturing grid. The least finger width of 1.25 um comes from the routing:
+manufacturing grid. The least finger width of 1.23 um comes from the routing:
 the drains of A and B and the common source run on three metal2 tracks across
 the fingers, and each track lands on the contact stripes with a via1.
 
