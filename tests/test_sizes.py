@@ -92,3 +92,10 @@ def test_ring_is_closed():
     assert sides[0].x0 == sides[1].x0 == outer.x0 and sides[0].x1 == sides[1].x1 == outer.x1
     assert sides[2].y0 == sides[3].y0 == outer.y0 and sides[2].y1 == sides[3].y1 == outer.y1
     assert ring.well.x0 == outer.x0 - 330
+
+
+def test_ring_off_grid_and_garbled_width():
+    with pytest.raises(SizeError, match=r"width = 0.415 .*x\.1b"):
+        GuardRing("ptap", BOX, width=0.415)
+    with pytest.raises(SizeError, match="not a number"):
+        GuardRing("ptap", BOX, width="wide")

@@ -77,14 +77,11 @@ def build(cell, primitive, out):
     magic.run(tcl, os.path.join(folder, "layout"), magicrc)
 
     # collect the views
-    views = {
-        "gds": (os.path.join(folder, "layout", f"{cell}.gds"), f"{cell}.gds"),
-    }
-    for kind, (source, name) in views.items():
-        if not os.path.isfile(source):
-            raise magic.MagicError(f"{cell}: magic wrote no {source}")
-        os.makedirs(os.path.join(out, kind), exist_ok=True)
-        shutil.copy(source, os.path.join(out, kind, name))
+    gds = os.path.join(folder, "layout", f"{cell}.gds")
+    if not os.path.isfile(gds):
+        raise magic.MagicError(f"{cell}: magic wrote no {gds}")
+    os.makedirs(os.path.join(out, "gds"), exist_ok=True)
+    shutil.copy(gds, os.path.join(out, "gds", f"{cell}.gds"))
     for kind, text, suffix in (("spice", primitive.netlist(cell), "spice"),
                                ("xschem", primitive.symbol(GENERATOR), "sym")):
         os.makedirs(os.path.join(out, kind), exist_ok=True)

@@ -33,16 +33,17 @@ class GuardRing:
         if self.kind not in KINDS:
             raise SizeError(f"GuardRing: kind {self.kind!r} is not one of {', '.join(KINDS)}")
         grid = rules.rule("grid")
+        if isinstance(self.width, bool) or not isinstance(self.width, (int, float)):
+            raise SizeError(f"GuardRing: width = {self.width!r} is not a number of um")
         least = 0.41
         if self.width < least:
             raise SizeError(
                 f"GuardRing: width = {self.width} um is below {least} um, a {CONTACT / 1000} um "
                 f"tap contact with 0.12 um of tap on each side (kit rules licon.1, licon.7)")
-        try:
-            um(self.width)
-        except ValueError:
-            raise SizeError(f"GuardRing: width = {self.width} um is off the {grid.value} um "
-                            f"manufacturing grid (kit rule {grid.name})") from None
+        if abs(round(self.width * 1000) - self.width * 1000) > 1e-6 or round(self.width * 1000) % 10:
+            raise SizeError(f"GuardRing: width = {self.width} um is not on the 0.01 um grid that "
+                            f"keeps the centred contact on the {grid.value} um manufacturing grid "
+                            f"(kit rule {grid.name})")
         if self.box.width < 2 * CONTACT or self.box.height < 2 * CONTACT:
             raise SizeError(f"GuardRing: box {self.box} is too small to enclose anything")
 
@@ -66,13 +67,12 @@ class GuardRing:
     def sides(self, inset):
         """The four sides of the ring, each narrowed by inset on both edges."""
         outer, inner = self.outer, self.box
-        width = um(self.width)
         return [
             Rect(outer.x0 + inset, outer.y0 + inset, outer.x1 - inset, inner.y0 - inset),
             Rect(outer.x0 + inset, inner.y1 + inset, outer.x1 - inset, outer.y1 - inset),
             Rect(outer.x0 + inset, outer.y0 + inset, inner.x0 - inset, outer.y1 - inset),
             Rect(inner.x1 + inset, outer.y0 + inset, outer.x1 - inset, outer.y1 - inset),
-        ] if width > 2 * inset else []
+        ]
 
     def metal(self):
         inset = (um(self.width) - METAL) // 2

@@ -53,7 +53,7 @@ class Script:
         tail = [
             "",
             "# write the views",
-            f"select top cell",
+            "select top cell",
             f"save {self.cell}",
             "writeall force",
             f"gds write {self.cell}.gds",
