@@ -20,7 +20,7 @@ symbols: layout
 $(VENV)/done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --upgrade pip
-	$(VENV)/bin/python -m pip install --quiet -e '.[test]'
+	$(VENV)/bin/python -m pip install --quiet -e .
 	touch $@
 
 test: $(VENV)/done
