@@ -10,7 +10,7 @@ see how much of the hour each new cell, testbench or fault takes.
 Measured runs
 -------------
 
-Both runs below were made on a fresh clone of commit 76d5a4e (six layout
+Both runs below were made on a fresh clone of commit a3c09e2 (six layout
 cells, one fault, no testbenches yet) with an empty HOME. The first used all
 eight cores of the machine (``.ci/run``), the second was held to two cores
 (``taskset -c 0,1 .ci/run``, so ``nproc`` and ``-j`` are 2).
@@ -31,29 +31,30 @@ eight cores of the machine (``.ci/run``), the second was held to two cores
      - 0
      - checks for magic, netgen, ngspice, klayout, xschem and signoff
    * - python
-     - 15
-     - 15
+     - 13
+     - 18
      - venv in ``.venv`` with numpy and pytest from PyPI
    * - layout
-     - 1
+     - 2
      - 3
      - ``make layout``, six cells through Magic
    * - test
      - 2
      - 2
-     - ``make test``, 44 pytest tests
+     - ``make test``, 45 pytest tests
    * - signoff
+     - 20
      - 18
-     - 24
      - ``signoff run signoff/gc_qmeter.toml`` whole
    * - total
-     - 36
-     - 44
+     - 37
+     - 41
      - against 3600 s
 
-Inside the 2-core signoff step, DRC took 9 s, LVS 5 s, extraction 6 s and the
+Inside the 2-core signoff step, DRC took 7 s, LVS 4 s, extraction 6 s and the
 ``pair_spacing`` fault (a patched copy, its layout rebuilt and DRC run again)
-14 s. On eight cores the same checks took 6 s, 1 s, 2 s and 11 s.
+10 s. On eight cores the same checks took 6 s, 1 s, 2 s and 14 s. The runs
+differ by a few seconds from one to the next, so treat these as rough shares.
 
 Plan against measurement
 ------------------------
@@ -69,19 +70,19 @@ be compared today, because no testbench exists yet.
      - measured on 2 cores
    * - install and build
      - 8
-     - 0.6 (wall time, 18 s)
+     - 0.7 (wall time, 21 s)
    * - pytest
      - 5
      - under 0.1
    * - DRC, LVS, extraction of all cells
      - 14
-     - 0.7 for the six pair cells (wall time, 20 s)
+     - 0.6 for the six pair cells (wall time, 17 s)
    * - testbenches at corners and samples
      - 52
      - not built yet
    * - faults
      - 21
-     - 0.5 for ``pair_spacing`` (wall time, 14 s)
+     - 0.3 for ``pair_spacing`` (wall time, 10 s)
 
 The testbench and fault load of the plan is what decides whether the hour
 holds on two cores. It stays open in ``signoff/pending`` under
