@@ -8,7 +8,7 @@ import subprocess
 import pytest
 
 from gallerycells import DiffPair, SizeError
-from gallerycells.build import build, instances
+from gallerycells.build import TABLES, build, instances
 from gallerycells.magic import read_mag
 
 PAIR = DiffPair(kind="n", w=1.5, l=0.5, fingers=2)
@@ -70,7 +70,8 @@ def test_symbol_netlists_in_subcircuit_order(built, tmp_path):
 
 
 def test_block_tables_name_each_cell_once():
-    cells = [cell for cell, _ in instances()]
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    cells = [cell for cell, _ in instances(tuple(os.path.join(root, table) for table in TABLES))]
     assert {"gc_ota_pair", "gc_clock_pair"} <= set(cells)
 
 

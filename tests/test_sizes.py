@@ -57,7 +57,7 @@ def test_pair_unknown_kit():
 
 
 def test_pair_netlist_has_dummies_and_fingers():
-    text = pair(fingers=4).netlist("cell")
+    text = pair(fingers=4).netlist("cell", "test")
     devices = [line for line in text.splitlines() if line.startswith("X")]
     assert len(devices) == 4 + 4 + 2
     assert sum(line.startswith("XMD") and line.count("VSS") == 4 for line in devices) == 2

@@ -45,7 +45,8 @@ def instances(patterns=TABLES):
 def probe(primitive, folder, magicrc):
     """Generate each distinct device once and read back where its terminals are."""
     lines = ["# device probes", "drc off", "snap internal"]
-    for index, (model, parameters) in enumerate(primitive.probes()):
+    probes = primitive.probes()
+    for index, (model, parameters) in enumerate(probes):
         words = " ".join(f"{key} {value}" for key, value in parameters.items())
         lines += [f"load probe{index} -silent", "box 0 0 0 0",
                   f"magic::gencell sky130::{model} device {words}", f"save probe{index}"]
@@ -54,7 +55,7 @@ def probe(primitive, folder, magicrc):
     with open(script, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     magic.run(script, folder, magicrc)
-    return [magic.read_device(folder, f"probe{index}") for index in range(len(primitive.probes()))]
+    return [magic.read_device(folder, f"probe{index}") for index in range(len(probes))]
 
 
 def build(cell, primitive, out):
@@ -82,7 +83,7 @@ def build(cell, primitive, out):
         raise magic.MagicError(f"{cell}: magic wrote no {gds}")
     os.makedirs(os.path.join(out, "gds"), exist_ok=True)
     shutil.copy(gds, os.path.join(out, "gds", f"{cell}.gds"))
-    for kind, text, suffix in (("spice", primitive.netlist(cell), "spice"),
+    for kind, text, suffix in (("spice", primitive.netlist(cell, GENERATOR), "spice"),
                                ("xschem", primitive.symbol(GENERATOR), "sym")):
         os.makedirs(os.path.join(out, kind), exist_ok=True)
         with open(os.path.join(out, kind, f"{cell}.{suffix}"), "w") as handle:

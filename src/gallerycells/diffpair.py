@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from gallerycells.geometry import Rect, bound, um
 from gallerycells.guardring import GuardRing
-from gallerycells.kit import SizeError, kit as find_kit
+from gallerycells.kit import SizeError, check_size, kit as find_kit
 from gallerycells.views import Mos, Script, subcircuit, symbol
 
 PATTERN = "DABBAD"
@@ -34,14 +34,8 @@ class DiffPair:
 
         if self.kind not in ("n", "p"):
             raise SizeError(f"DiffPair: kind {self.kind!r} must be 'n' or 'p'")
-        grid = rules.rule("grid")
         for name in ("w", "l", "spacing", "clearance"):
-            value = getattr(self, name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise SizeError(f"DiffPair: {name} = {value!r} is not a number of um")
-            if round(value * 1000) % 10 or abs(round(value * 1000) - value * 1000) > 1e-6:
-                refuse(name, value, grid, "um is not on the 0.01 um grid that keeps centred "
-                       "device edges on the 0.005 um manufacturing grid")
+            check_size("DiffPair", name, getattr(self, name), rules)
         length = rules.rule("gate_length")
         if self.l < length.value:
             refuse("l", self.l, length, f"um is below {length.value} um")
@@ -195,7 +189,7 @@ class DiffPair:
             script.port(net, *labels[net])
         return script
 
-    def netlist(self, cell):
+    def netlist(self, cell, generator):
         devices = []
         count = {"A": 0, "B": 0, "D": 0}
         for role, parameters in self.units():
@@ -207,7 +201,7 @@ class DiffPair:
                     terminals = ["D" + role, "G" + role, "S"]
                 devices.append(Mos(f"M{role}{count[role]}", *terminals, self.body,
                                    self.model, self.w, self.l))
-        return subcircuit(cell, self.ports, devices, f"{cell} ABBA {self.kind}-type pair")
+        return subcircuit(cell, self.ports, devices, f"{cell} ABBA {self.kind}-type pair", generator)
 
     def symbol(self, generator):
         return symbol(self.ports, self.inputs, generator)

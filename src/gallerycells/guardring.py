@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from gallerycells.geometry import Rect, um
-from gallerycells.kit import SizeError, kit as find_kit
+from gallerycells.kit import SizeError, check_size, kit as find_kit
 
 CONTACT = 170
 LOCAL = 330
@@ -32,18 +32,12 @@ class GuardRing:
         rules = find_kit(self.kit)
         if self.kind not in KINDS:
             raise SizeError(f"GuardRing: kind {self.kind!r} is not one of {', '.join(KINDS)}")
-        grid = rules.rule("grid")
-        if isinstance(self.width, bool) or not isinstance(self.width, (int, float)):
-            raise SizeError(f"GuardRing: width = {self.width!r} is not a number of um")
+        check_size("GuardRing", "width", self.width, rules)
         least = 0.41
         if self.width < least:
             raise SizeError(
                 f"GuardRing: width = {self.width} um is below {least} um, a {CONTACT / 1000} um "
                 f"tap contact with 0.12 um of tap on each side (kit rules licon.1, licon.7)")
-        if abs(round(self.width * 1000) - self.width * 1000) > 1e-6 or round(self.width * 1000) % 10:
-            raise SizeError(f"GuardRing: width = {self.width} um is not on the 0.01 um grid that "
-                            f"keeps the centred contact on the {grid.value} um manufacturing grid "
-                            f"(kit rule {grid.name})")
         if self.box.width < 2 * CONTACT or self.box.height < 2 * CONTACT:
             raise SizeError(f"GuardRing: box {self.box} is too small to enclose anything")
 

@@ -38,6 +38,22 @@ class Kit:
         return path
 
 
+def check_size(owner, name, value, rules):
+    """Refuse a size that is not a number of um on the 0.01 um grid.
+
+    Generated devices and ring contacts are centred, so their half-sizes must
+    still land on the 0.005 um manufacturing grid.
+    """
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizeError(f"{owner}: {name} = {value!r} is not a number of um")
+    nm = value * 1000
+    if abs(round(nm) - nm) > 1e-6 or round(nm) % 10:
+        grid = rules.rule("grid")
+        raise SizeError(f"{owner}: {name} = {value} um is not on the 0.01 um grid that keeps "
+                        f"centred edges on the {grid.value} um manufacturing grid "
+                        f"(kit rule {grid.name}, {grid.about})")
+
+
 def _rules(*rows):
     return {key: Rule(name, value, about) for key, name, value, about in rows}
 
