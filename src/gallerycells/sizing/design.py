@@ -1,0 +1,350 @@
+"""First sizes of the OTA and the rectifier"""
+
+import math
+from dataclasses import dataclass
+from functools import cached_property
+
+from gallerycells.sizing import budgets
+from gallerycells.sizing.budgets import BudgetError, Verdict
+from gallerycells.sizing.tables import DeviceTable
+
+TABLES = budgets.ROOT / "tables"
+C_LOAD = 2e-12
+C_HOLD = 2e-12
+F0 = 200e3
+IBIAS = 10e-6
+GM_PLANNED = 350e-6
+C_COMPARE_PLANNED = 0.8e-12
+K_RECT = 0.2
+I_RECT_LEAST = 0.12e-6
+HEADROOM = 0.05
+POLE_SPREAD = 3.0
+
+
+@dataclass(frozen=True)
+class Group:
+    """Devices of one size and current: a row of an instance table."""
+
+    name: str
+    device: str
+    l: float
+    w: float
+    fingers: int
+    current: float
+    about: str
+
+    @property
+    def width(self):
+        return self.w * self.fingers
+
+    def density(self, current=None):
+        return (self.current if current is None else current) / self.width * 1e6
+
+    def point(self, tables, condition, current=None, vsb=0.0):
+        """Operating point of one device at a condition (process, temp, vdd)."""
+        values = tables[self.device].lookup(*condition, self.l, self.density(current), vsb=vsb)
+        used = self.current if current is None else current
+        return {**values, "gm": values["gm_id"] * used, "gds": values["gds_id"] * used,
+                "cgg": values["cgg_w"] * self.width * 1e-15,
+                "cgd": values["cgd_w"] * self.width * 1e-15,
+                "cdd": values["cdd_w"] * self.width * 1e-15}
+
+
+def load_tables(folder=TABLES):
+    return {device: DeviceTable(folder / f"{device}_g5v0d10v5.csv") for device in ("nfet", "pfet")}
+
+
+# Currents of the folded cascode (A per device)
+PAIR_CURRENT = 35e-6
+CASCODE_CURRENT = 35e-6
+BOOSTER_PAIR = 2e-6
+BOOSTER_BRANCH = 2e-6
+
+OTA = (
+    Group("pair_in", "pfet", 1.0, 5.0, 14, PAIR_CURRENT, "input pair, each side"),
+    Group("tail", "pfet", 2.0, 5.0, 14, 2 * PAIR_CURRENT, "tail source"),
+    Group("bias_p", "pfet", 2.0, 5.0, 2, IBIAS, "IBIAS diode, reference of every PMOS source"),
+    Group("sink", "nfet", 2.0, 5.0, 14, PAIR_CURRENT + CASCODE_CURRENT, "folding sinks, each"),
+    Group("bias_n", "nfet", 2.0, 5.0, 2, IBIAS, "NMOS diode, reference of the sinks"),
+    Group("cascode_n", "nfet", 1.0, 5.0, 4, CASCODE_CURRENT, "NMOS cascodes, each"),
+    Group("cascode_p", "pfet", 1.0, 5.0, 7, CASCODE_CURRENT, "PMOS cascodes, each"),
+    Group("source_p", "pfet", 1.0, 5.0, 14, CASCODE_CURRENT, "PMOS output mirror, each"),
+    Group("boost_n_pair", "pfet", 1.0, 2.5, 1, BOOSTER_PAIR,
+          "NMOS-cascode booster: PMOS input pair, each side"),
+    Group("boost_n_tail", "pfet", 2.0, 2.5, 2, 2 * BOOSTER_PAIR, "NMOS-cascode booster: tail"),
+    Group("boost_n_fold", "nfet", 2.0, 2.5, 2, BOOSTER_PAIR + BOOSTER_BRANCH,
+          "NMOS-cascode booster: folding sinks"),
+    Group("boost_n_cascode_n", "nfet", 1.0, 2.5, 1, BOOSTER_BRANCH, "NMOS-cascode booster: NMOS cascodes"),
+    Group("boost_n_cascode_p", "pfet", 1.0, 2.5, 1, BOOSTER_BRANCH, "NMOS-cascode booster: PMOS cascodes"),
+    Group("boost_n_mirror", "pfet", 2.0, 2.5, 1, BOOSTER_BRANCH, "NMOS-cascode booster: PMOS mirror"),
+    Group("boost_p_pair", "nfet", 1.0, 2.5, 1, BOOSTER_PAIR,
+          "PMOS-cascode booster: NMOS input pair, each side"),
+    Group("boost_p_tail", "nfet", 2.0, 2.5, 2, 2 * BOOSTER_PAIR, "PMOS-cascode booster: tail"),
+    Group("boost_p_fold", "pfet", 2.0, 2.5, 4, BOOSTER_PAIR + BOOSTER_BRANCH,
+          "PMOS-cascode booster: folding sources"),
+    Group("boost_p_cascode_p", "pfet", 1.0, 2.5, 1, BOOSTER_BRANCH, "PMOS-cascode booster: PMOS cascodes"),
+    Group("boost_p_cascode_n", "nfet", 1.0, 2.5, 1, BOOSTER_BRANCH, "PMOS-cascode booster: NMOS cascodes"),
+    Group("boost_p_mirror", "nfet", 2.0, 2.5, 1, BOOSTER_BRANCH, "PMOS-cascode booster: NMOS mirror"),
+)
+
+RECTIFIER_UNIT = 2.0
+RECTIFIER = (
+    Group("mirror_in", "nfet", 1.0, RECTIFIER_UNIT, 5, I_RECT_LEAST / K_RECT, "mirror input, 5 units"),
+    Group("mirror_out", "nfet", 1.0, RECTIFIER_UNIT, 1, I_RECT_LEAST, "mirror output, 1 unit"),
+    Group("cascode_in", "nfet", 1.0, RECTIFIER_UNIT, 5, I_RECT_LEAST / K_RECT, "input cascode"),
+    Group("cascode_out", "nfet", 1.0, RECTIFIER_UNIT, 1, I_RECT_LEAST, "output cascode, drain on HOLD"),
+    Group("clamp", "nfet", 0.5, 1.0, 1, 0.0, "clamp of the mirror input in compare"),
+    Group("buffer_in", "nfet", 1.0, 1.0, 1, 0.0, "input device of the output buffer"),
+)
+
+
+def group(groups, name):
+    for item in groups:
+        if item.name == name:
+            return item
+    raise BudgetError(f"no device group {name!r}")
+
+
+class Design:
+    """The OTA and rectifier sizes evaluated against the device tables."""
+
+    def __init__(self, tables=None, ota=OTA, rectifier=RECTIFIER):
+        self.tables = tables if tables is not None else load_tables()
+        self.ota = {item.name: item for item in ota}
+        self.rectifier = {item.name: item for item in rectifier}
+
+    @cached_property
+    def conditions(self):
+        found = [set(self.tables[device].conditions()) for device in ("nfet", "pfet")]
+        return sorted(found[0] & found[1])
+
+    def point(self, name, condition, current=None, vsb=0.0):
+        item = self.ota.get(name) or self.rectifier.get(name)
+        if item is None:
+            raise BudgetError(f"no device group {name!r}")
+        return item.point(self.tables, condition, current, vsb)
+
+    # OTA small-signal figures
+
+    def gm(self, condition):
+        return self.point("pair_in", condition)["gm"]
+
+    def output_capacitance(self, condition):
+        """Own capacitance of the OTA output: both cascode drains."""
+        return self.point("cascode_n", condition)["cdd"] + self.point("cascode_p", condition)["cdd"]
+
+    def booster_gain(self, condition, side):
+        """Folded-cascode booster, not boosted itself."""
+        other = "p" if side == "n" else "n"
+        pair, fold = self.point(f"boost_{side}_pair", condition), self.point(f"boost_{side}_fold", condition)
+        near = self.point(f"boost_{side}_cascode_{side}", condition)
+        far = self.point(f"boost_{side}_cascode_{other}", condition)
+        mirror = self.point(f"boost_{side}_mirror", condition)
+        folded = near["gm"] / near["gds"] / (pair["gds"] + fold["gds"])
+        mirrored = far["gm"] / far["gds"] / mirror["gds"]
+        return pair["gm"] * folded * mirrored / (folded + mirrored)
+
+    def dc_gain_db(self, condition):
+        """Gain-boosted folded cascode: gm times the two boosted output resistances."""
+        pair, sink = self.point("pair_in", condition), self.point("sink", condition)
+        cascode_n, cascode_p = self.point("cascode_n", condition), self.point("cascode_p", condition)
+        source_p = self.point("source_p", condition)
+        down = (1 + self.booster_gain(condition, "n")) * cascode_n["gm"] / cascode_n["gds"] \
+            / (pair["gds"] + sink["gds"])
+        up = (1 + self.booster_gain(condition, "p")) * cascode_p["gm"] / cascode_p["gds"] \
+            / source_p["gds"]
+        return 20 * math.log10(pair["gm"] * down * up / (down + up))
+
+    def folding_pole(self, condition):
+        """Non-dominant pole at the folding node, rad/s."""
+        pair, sink = self.point("pair_in", condition), self.point("sink", condition)
+        cascode = self.point("cascode_n", condition)
+        booster = self.point("boost_n_pair", condition)
+        capacitance = pair["cdd"] + sink["cdd"] + cascode["cgg"] + booster["cgg"]
+        return cascode["gm"] / capacitance
+
+    def booster_ugf(self, condition, side):
+        """Unity-gain frequency of one booster into its cascode gate, rad/s."""
+        other = "p" if side == "n" else "n"
+        pair = self.point(f"boost_{side}_pair", condition)
+        output = self.point(f"boost_{side}_cascode_{side}", condition)["cdd"] \
+            + self.point(f"boost_{side}_cascode_{other}", condition)["cdd"]
+        return pair["gm"] / (self.point(f"cascode_{side}", condition)["cgg"] + output)
+
+    def supply_current(self):
+        """Static current of the OTA from VDD, with both boosters of each kind."""
+        tail = self.ota["tail"].current
+        cascodes = 2 * self.ota["cascode_p"].current
+        bias = self.ota["bias_p"].current + self.ota["bias_n"].current
+        boosters = sum(2 * (self.ota[f"boost_{side}_tail"].current
+                            + 2 * self.ota[f"boost_{side}_mirror"].current) for side in "np")
+        return tail + cascodes + bias + boosters
+
+    # rectifier levels
+
+    def mirror_level(self, condition, rectifier_current):
+        """Level of the mirror input, which is the OTA output in track."""
+        return self.point("mirror_in", condition, rectifier_current / K_RECT)["vgs"]
+
+    def gate_capacitance(self, condition, rectifier_current):
+        """Capacitance at the mirror input: mirror gates, OTA output and clamp."""
+        current = rectifier_current / K_RECT
+        mirror_in = self.point("mirror_in", condition, current)
+        mirror_out = self.point("mirror_out", condition, rectifier_current)
+        cascode_in = self.point("cascode_in", condition, current)
+        clamp = self.rectifier["clamp"]
+        clamp_drain = self.tables["nfet"].lookup(*condition, clamp.l, 0.01)["cdd_w"] * clamp.width
+        return mirror_in["cgg"] + mirror_out["cgg"] + cascode_in["cdd"] \
+            + self.output_capacitance(condition) + clamp_drain * 1e-15
+
+    def compare_capacitance(self, condition):
+        buffer = self.rectifier["buffer_in"]
+        buffer_gate = self.tables["nfet"].lookup(*condition, buffer.l, 1.0)["cgg_w"] * buffer.width
+        return self.output_capacitance(condition) + buffer_gate * 1e-15
+
+    # checks
+
+    def worst(self, verdicts):
+        """The failing verdict or, if all pass, the one of least margin."""
+        failing = [verdict for verdict in verdicts if not verdict.ok]
+        if failing:
+            return failing[0]
+        return min(verdicts, key=lambda v: abs(v.figure - v.limit) / max(abs(v.limit), 1e-30))
+
+    def ugf_check(self):
+        row = budgets.spec_row("ota_ugf")
+        least = min(self.conditions, key=self.gm)
+        gm = self.gm(least)
+        needed = 2 * math.pi * row["min"] * 1e6 * (C_LOAD + self.output_capacitance(least))
+        planned = max(needed, GM_PLANNED)
+        return Verdict("OTA gm", gm * 1e6, planned * 1e6, "uS", gm >= planned,
+                       f"least at {least}; {needed * 1e6:.0f} uS gives {row['min']} MHz into "
+                       f"2 pF and the output's own capacitance")
+
+    def gain_check(self):
+        row = budgets.spec_row("ota_dc_gain")
+        least = min(self.conditions, key=self.dc_gain_db)
+        gain = self.dc_gain_db(least)
+        return Verdict("OTA DC gain estimate", gain, row["min"], "dB", gain >= row["min"],
+                       f"least at {least}, gds at VDS = VDD/2")
+
+    def headroom_check(self, condition=("ss", -40, 3.0)):
+        """Input common mode reached by the PMOS pair against VTH2 at 3.0 V."""
+        vdd = condition[2]
+        pair = self.point("pair_in", condition, vsb=0.6)
+        tail = self.point("tail", condition)
+        highest = vdd - pair["vgs"] - tail["vdsat"] - HEADROOM
+        vth2 = budgets.thresholds(vdd)[1]
+        return Verdict("input common mode", highest, vth2, "V", highest >= vth2,
+                       f"at {condition}, body 0.6 V above the source")
+
+    def booster_level_check(self):
+        """Each booster's output window holds the gate level of its cascode."""
+        margins = []
+        for condition in self.conditions:
+            vdd = condition[2]
+            for side, other in (("n", "p"), ("p", "n")):
+                fold = self.point(f"boost_{side}_fold", condition)["vdsat"]
+                mirror = self.point(f"boost_{side}_mirror", condition)["vdsat"]
+                near = self.point(f"boost_{side}_cascode_{side}", condition)["vdsat"]
+                far = self.point(f"boost_{side}_cascode_{other}", condition)["vdsat"]
+                gate = self.point(f"cascode_{side}", condition)["vgs"] + budgets.BOOST_LEVEL
+                if side == "n":
+                    low, high = fold + near + HEADROOM, vdd - mirror - far - HEADROOM
+                else:
+                    gate = vdd - gate
+                    low, high = mirror + far + HEADROOM, vdd - fold - near - HEADROOM
+                margins.append((min(gate - low, high - gate), condition, side))
+        margin, condition, side = min(margins)
+        return Verdict("booster output level", margin, 0.0, "V", margin >= 0,
+                       f"least at {condition}, {side} booster")
+
+    def fold_level_check(self):
+        """Sinks and top sources stay saturated at the boosters' 0.3 V."""
+        margins = []
+        for condition in self.conditions:
+            for name in ("sink", "source_p"):
+                vdsat = self.point(name, condition)["vdsat"]
+                margins.append((budgets.BOOST_LEVEL - vdsat - HEADROOM, condition, name))
+        margin, condition, name = min(margins)
+        return Verdict("saturation at 0.3 V", margin, 0.0, "V", margin >= 0,
+                       f"least at {condition}, {name}")
+
+    def folding_pole_check(self):
+        spreads = []
+        for condition in self.conditions:
+            ugf = self.gm(condition) / (C_LOAD + self.output_capacitance(condition))
+            spreads.append((self.folding_pole(condition) / ugf, condition))
+        spread, condition = min(spreads)
+        return Verdict("folding pole over UGF", spread, POLE_SPREAD, "", spread >= POLE_SPREAD,
+                       f"least at {condition}")
+
+    def booster_window_check(self):
+        """Each booster's UGF lies above the OTA's UGF and below the folding pole."""
+        margins = []
+        for condition in self.conditions:
+            ugf = self.gm(condition) / (C_LOAD + self.output_capacitance(condition))
+            pole = self.folding_pole(condition)
+            for side in ("n", "p"):
+                booster = self.booster_ugf(condition, side)
+                margins.append((min(booster / ugf, pole / booster), condition, side))
+        margin, condition, side = min(margins)
+        return Verdict("booster UGF window", margin, 1.0, "", margin >= 1.0,
+                       f"least ratio at {condition}, {side} booster")
+
+    def swing_check(self, condition=("ss", -40, 3.0)):
+        """R1 at 3.0 V ss cold: mirror levels in track and the buffer trip in compare."""
+        vdd = condition[2]
+        most = C_HOLD * 2 * math.pi * F0 * budgets.amplitudes(max(budgets.SUPPLY_RANGE))[0]
+        least_level = self.mirror_level(condition, I_RECT_LEAST)
+        levels = {"rectifier input at 0.12 uA": least_level,
+                  f"rectifier input at {most * 1e6:.2f} uA": self.mirror_level(condition, most),
+                  "buffer trip": least_level + budgets.TRIP_STEP}
+        cascode_n = self.point("cascode_n", condition)
+        cascode_p = self.point("cascode_p", condition)
+        verdict = budgets.swing_check(levels, vdd, cascode_n["vdsat"], cascode_p["vdsat"])
+        return Verdict("R1 " + verdict.name, verdict.figure, verdict.limit, verdict.unit,
+                       verdict.ok, verdict.about + f", at {condition}")
+
+    def mirror_pole_check(self):
+        """R3 at 0.12 uA over every condition: the condition of least margin."""
+        found = []
+        for condition in self.conditions:
+            gm_id = self.point("mirror_in", condition, I_RECT_LEAST / K_RECT)["gm_id"]
+            verdict = budgets.mirror_pole_check(I_RECT_LEAST, K_RECT,
+                                                self.gate_capacitance(condition, I_RECT_LEAST),
+                                                self.gm(condition), C_HOLD, gm_id)
+            found.append((verdict.figure / verdict.limit, condition, verdict))
+        _, condition, verdict = min(found, key=lambda item: item[0])
+        return Verdict("R3 " + verdict.name, verdict.figure, verdict.limit, verdict.unit,
+                       verdict.ok, verdict.about + f", at {condition}")
+
+    def hold_charge_check(self):
+        """R4: couplings onto HOLD when the clamp pulls the mirror gates to VSS."""
+        found = []
+        for condition in self.conditions:
+            level = self.mirror_level(condition, I_RECT_LEAST)
+            cascode = self.point("cascode_out", condition)
+            mirror = self.point("mirror_out", condition)
+            couplings = {"output cascode gate (fixed bias)": (cascode["cgd"], 0.0),
+                         "mirror output gate to VSS": (mirror["cgd"], level)}
+            verdict = budgets.hold_charge_check(couplings, C_HOLD)
+            found.append((verdict.figure, condition, verdict))
+        _, condition, verdict = max(found, key=lambda item: item[0])
+        return Verdict("R4 " + verdict.name, verdict.figure, verdict.limit, verdict.unit,
+                       verdict.ok, verdict.about + f", at {condition}")
+
+    def compare_speed_check(self, capacitance=None):
+        """R9 and R10 at the least gm, with the estimated or a given output capacitance."""
+        least = min(self.conditions, key=self.gm)
+        c_out = self.compare_capacitance(least) if capacitance is None else capacitance
+        verdict = budgets.compare_speed_check(c_out, self.gm(least), 1 / (2 * F0))
+        return Verdict("R9 " + verdict.name, verdict.figure, verdict.limit, verdict.unit,
+                       verdict.ok, verdict.about + f", at {least}")
+
+    def checks(self):
+        return [self.ugf_check(), self.gain_check(), self.headroom_check(),
+                self.booster_level_check(), self.fold_level_check(), self.folding_pole_check(),
+                self.booster_window_check(), self.swing_check(), self.mirror_pole_check(),
+                self.hold_charge_check(), self.compare_speed_check(),
+                self.compare_speed_check(C_COMPARE_PLANNED)]
