@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 VENV := .venv
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all layout symbols test signoff clean
+.PHONY: all layout symbols tables device-tables sizing test signoff clean
 
 all: layout
 
@@ -17,6 +17,18 @@ layout:
 symbols: layout
 	cp build/xschem/*.sym xschem/primitives/
 
+# Sweep both thick-oxide devices in ngspice into build/tables
+tables:
+	$(PYTHON) -m gallerycells.sizing.tables --out build/tables -j $(JOBS)
+
+# Refresh the committed device tables from the last sweep
+device-tables: tables
+	cp build/tables/*.csv tables/
+
+# Print every budget and check the first sizes against the committed tables
+sizing: $(VENV)/done
+	$(VENV)/bin/python -m gallerycells.sizing
+
 $(VENV)/done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/python -m pip install --quiet --upgrade pip
@@ -26,7 +38,7 @@ $(VENV)/done: pyproject.toml
 test: $(VENV)/done
 	$(VENV)/bin/python -m pytest -q
 
-signoff: $(VENV)/done layout
+signoff: $(VENV)/done layout tables
 	signoff run signoff/gc_qmeter.toml -j $(JOBS)
 
 clean:

@@ -105,3 +105,15 @@ def test_illegal_size_in_table_fails(tmp_path):
 def test_no_tables_fail(tmp_path):
     with pytest.raises(ValueError, match="no instance tables"):
         instances((str(tmp_path / "none" / "*.toml"),))
+
+
+def test_planned_primitive_is_sized_but_not_built(tmp_path):
+    entry = '[m]\nprimitive = "CascodeMirror"\npart = "x"\nkind = "n"\nw = 2.0\nl = 1.0\nfingers = 1\n'
+    assert instances(table(tmp_path, entry)) == []
+    with pytest.raises(ValueError, match="not written yet"):
+        instances(table(tmp_path, entry + 'cell = "c"\n'))
+
+
+def test_unbuilt_pair_with_illegal_size_fails(tmp_path):
+    with pytest.raises(SizeError, match="poly.13"):
+        instances(table(tmp_path, '[x]\nprimitive = "DiffPair"\nkind = "n"\nw = 2.0\nl = 0.3\n'))

@@ -13,6 +13,9 @@ from gallerycells.kit import kit as find_kit
 from gallerycells import magic
 
 PRIMITIVES = {"DiffPair": DiffPair}
+
+# Primitives of the plan that are not written yet: a table may size them but not build them
+PLANNED = ("CascodeMirror", "MimArray", "Switch")
 GENERATOR = "python -m gallerycells.build"
 
 
@@ -32,10 +35,18 @@ def instances(patterns=TABLES):
             entry = dict(entry)
             primitive = entry.pop("primitive", None)
             cell = entry.pop("cell", None)
+            if primitive in PLANNED:
+                if cell:
+                    raise ValueError(f"{path}: instance {name} asks for cell {cell}, but "
+                                     f"{primitive} is not written yet")
+                continue
             if primitive not in PRIMITIVES:
                 raise ValueError(f"{path}: instance {name} names unknown primitive {primitive!r}")
+
+            # construct every instance, so that an illegal size is refused even when unbuilt
+            built = PRIMITIVES[primitive](**entry)
             if cell:
-                found.append((cell, PRIMITIVES[primitive](**entry)))
+                found.append((cell, built))
     cells = [cell for cell, _ in found]
     if len(set(cells)) != len(cells):
         raise ValueError(f"a cell name is given twice: {cells}")

@@ -23,7 +23,11 @@ POLE_SPREAD = 3.0
 
 @dataclass(frozen=True)
 class Group:
-    """Devices of one size and current: a row of an instance table."""
+    """Devices of one size and current: a row of an instance table.
+
+    primitive names the library primitive that draws the row, and part the
+    instance of that primitive that it belongs to.
+    """
 
     name: str
     device: str
@@ -32,6 +36,8 @@ class Group:
     fingers: int
     current: float
     about: str
+    primitive: str = "CascodeMirror"
+    part: str = ""
 
     @property
     def width(self):
@@ -61,41 +67,62 @@ BOOSTER_PAIR = 2e-6
 BOOSTER_BRANCH = 2e-6
 
 OTA = (
-    Group("pair_in", "pfet", 1.0, 5.0, 14, PAIR_CURRENT, "input pair, each side"),
-    Group("tail", "pfet", 2.0, 5.0, 14, 2 * PAIR_CURRENT, "tail source"),
-    Group("bias_p", "pfet", 2.0, 5.0, 2, IBIAS, "IBIAS diode, reference of every PMOS source"),
-    Group("sink", "nfet", 2.0, 5.0, 14, PAIR_CURRENT + CASCODE_CURRENT, "folding sinks, each"),
-    Group("bias_n", "nfet", 2.0, 5.0, 2, IBIAS, "NMOS diode, reference of the sinks"),
-    Group("cascode_n", "nfet", 1.0, 5.0, 4, CASCODE_CURRENT, "NMOS cascodes, each"),
-    Group("cascode_p", "pfet", 1.0, 5.0, 7, CASCODE_CURRENT, "PMOS cascodes, each"),
-    Group("source_p", "pfet", 1.0, 5.0, 14, CASCODE_CURRENT, "PMOS output mirror, each"),
-    Group("boost_n_pair", "pfet", 1.0, 2.5, 1, BOOSTER_PAIR,
-          "NMOS-cascode booster: PMOS input pair, each side"),
-    Group("boost_n_tail", "pfet", 2.0, 2.5, 2, 2 * BOOSTER_PAIR, "NMOS-cascode booster: tail"),
+    Group("pair_in", "pfet", 1.0, 5.0, 14, PAIR_CURRENT, "input pair, each side", "DiffPair"),
+    Group("tail", "pfet", 2.0, 5.0, 14, 2 * PAIR_CURRENT, "tail source", part="bias_p"),
+    Group("bias_p", "pfet", 2.0, 5.0, 2, IBIAS, "IBIAS diode, reference of every PMOS source",
+          part="bias_p"),
+    Group("sink", "nfet", 2.0, 5.0, 14, PAIR_CURRENT + CASCODE_CURRENT, "folding sinks, each",
+          part="fold_n"),
+    Group("bias_n", "nfet", 2.0, 5.0, 2, IBIAS, "NMOS diode, reference of the sinks", part="fold_n"),
+    Group("cascode_n", "nfet", 1.0, 5.0, 4, CASCODE_CURRENT, "NMOS cascodes, each", part="fold_n"),
+    Group("cascode_p", "pfet", 1.0, 5.0, 7, CASCODE_CURRENT, "PMOS cascodes, each", part="load_p"),
+    Group("source_p", "pfet", 1.0, 5.0, 14, CASCODE_CURRENT, "PMOS output mirror, each",
+          part="load_p"),
+    Group("boost_n_pair", "pfet", 1.0, 1.25, 2, BOOSTER_PAIR,
+          "NMOS-cascode booster: PMOS input pair, each side", "DiffPair"),
+    Group("boost_n_tail", "pfet", 2.0, 2.5, 2, 2 * BOOSTER_PAIR, "NMOS-cascode booster: tail",
+          part="bias_p"),
     Group("boost_n_fold", "nfet", 2.0, 2.5, 2, BOOSTER_PAIR + BOOSTER_BRANCH,
-          "NMOS-cascode booster: folding sinks"),
-    Group("boost_n_cascode_n", "nfet", 1.0, 2.5, 1, BOOSTER_BRANCH, "NMOS-cascode booster: NMOS cascodes"),
-    Group("boost_n_cascode_p", "pfet", 1.0, 2.5, 1, BOOSTER_BRANCH, "NMOS-cascode booster: PMOS cascodes"),
-    Group("boost_n_mirror", "pfet", 2.0, 2.5, 1, BOOSTER_BRANCH, "NMOS-cascode booster: PMOS mirror"),
-    Group("boost_p_pair", "nfet", 1.0, 2.5, 1, BOOSTER_PAIR,
-          "PMOS-cascode booster: NMOS input pair, each side"),
-    Group("boost_p_tail", "nfet", 2.0, 2.5, 2, 2 * BOOSTER_PAIR, "PMOS-cascode booster: tail"),
+          "NMOS-cascode booster: folding sinks", part="boost_n_fold"),
+    Group("boost_n_cascode_n", "nfet", 1.0, 2.5, 1, BOOSTER_BRANCH,
+          "NMOS-cascode booster: NMOS cascodes", part="boost_n_fold"),
+    Group("boost_n_cascode_p", "pfet", 1.0, 2.5, 1, BOOSTER_BRANCH,
+          "NMOS-cascode booster: PMOS cascodes", part="boost_n_load"),
+    Group("boost_n_mirror", "pfet", 2.0, 2.5, 1, BOOSTER_BRANCH, "NMOS-cascode booster: PMOS mirror",
+          part="boost_n_load"),
+    Group("boost_p_pair", "nfet", 1.0, 1.25, 2, BOOSTER_PAIR,
+          "PMOS-cascode booster: NMOS input pair, each side", "DiffPair"),
+    Group("boost_p_tail", "nfet", 2.0, 2.5, 2, 2 * BOOSTER_PAIR, "PMOS-cascode booster: tail",
+          part="fold_n"),
     Group("boost_p_fold", "pfet", 2.0, 2.5, 4, BOOSTER_PAIR + BOOSTER_BRANCH,
-          "PMOS-cascode booster: folding sources"),
-    Group("boost_p_cascode_p", "pfet", 1.0, 2.5, 1, BOOSTER_BRANCH, "PMOS-cascode booster: PMOS cascodes"),
-    Group("boost_p_cascode_n", "nfet", 1.0, 2.5, 1, BOOSTER_BRANCH, "PMOS-cascode booster: NMOS cascodes"),
-    Group("boost_p_mirror", "nfet", 2.0, 2.5, 1, BOOSTER_BRANCH, "PMOS-cascode booster: NMOS mirror"),
+          "PMOS-cascode booster: folding sources", part="boost_p_fold"),
+    Group("boost_p_cascode_p", "pfet", 1.0, 2.5, 1, BOOSTER_BRANCH,
+          "PMOS-cascode booster: PMOS cascodes", part="boost_p_fold"),
+    Group("boost_p_cascode_n", "nfet", 1.0, 2.5, 1, BOOSTER_BRANCH,
+          "PMOS-cascode booster: NMOS cascodes", part="boost_p_load"),
+    Group("boost_p_mirror", "nfet", 2.0, 2.5, 1, BOOSTER_BRANCH, "PMOS-cascode booster: NMOS mirror",
+          part="boost_p_load"),
 )
 
 RECTIFIER_UNIT = 2.0
+RECTIFIER_BIAS_CURRENT = 2.5e-6
 RECTIFIER = (
-    Group("mirror_in", "nfet", 1.0, RECTIFIER_UNIT, 5, I_RECT_LEAST / K_RECT, "mirror input, 5 units"),
-    Group("mirror_out", "nfet", 1.0, RECTIFIER_UNIT, 1, I_RECT_LEAST, "mirror output, 1 unit"),
-    Group("cascode_in", "nfet", 1.0, RECTIFIER_UNIT, 5, I_RECT_LEAST / K_RECT, "input cascode"),
-    Group("cascode_out", "nfet", 1.0, RECTIFIER_UNIT, 1, I_RECT_LEAST, "output cascode, drain on HOLD"),
-    Group("clamp", "nfet", 0.5, 1.0, 1, 0.0, "clamp of the mirror input in compare"),
-    Group("buffer_in", "nfet", 1.0, 1.0, 1, 0.0, "input device of the output buffer"),
+    Group("mirror_in", "nfet", 1.0, RECTIFIER_UNIT, 5, I_RECT_LEAST / K_RECT,
+          "mirror input, 5 units", part="rectifier"),
+    Group("mirror_out", "nfet", 1.0, RECTIFIER_UNIT, 1, I_RECT_LEAST, "mirror output, 1 unit",
+          part="rectifier"),
+    Group("cascode_in", "nfet", 1.0, RECTIFIER_UNIT, 5, I_RECT_LEAST / K_RECT, "input cascode",
+          part="rectifier"),
+    Group("cascode_out", "nfet", 1.0, RECTIFIER_UNIT, 1, I_RECT_LEAST,
+          "output cascode, drain on HOLD", part="rectifier"),
+    Group("cascode_bias", "nfet", 4.0, 0.5, 1, RECTIFIER_BIAS_CURRENT,
+          "diode that sets the cascode gates", part="rectifier"),
+    Group("clamp", "nfet", 0.5, 1.0, 1, 0.0, "clamp of the mirror input in compare", "Switch",
+          part="clamp"),
 )
+
+# Input device of the output buffer, not sized yet: its gate loads the OTA in compare
+BUFFER_INPUT = Group("buffer_in", "nfet", 1.0, 1.0, 1, 0.0, "output buffer input", "")
 
 
 def group(groups, name):
@@ -198,7 +225,7 @@ class Design:
             + self.output_capacitance(condition) + clamp_drain * 1e-15
 
     def compare_capacitance(self, condition):
-        buffer = self.rectifier["buffer_in"]
+        buffer = BUFFER_INPUT
         buffer_gate = self.tables["nfet"].lookup(*condition, buffer.l, 1.0)["cgg_w"] * buffer.width
         return self.output_capacitance(condition) + buffer_gate * 1e-15
 
@@ -295,7 +322,7 @@ class Design:
     def swing_check(self, condition=("ss", -40, 3.0)):
         """R1 at 3.0 V ss cold: mirror levels in track and the buffer trip in compare."""
         vdd = condition[2]
-        most = C_HOLD * 2 * math.pi * F0 * budgets.amplitudes(max(budgets.SUPPLY_RANGE))[0]
+        most = self.largest_rectifier_current()
         least_level = self.mirror_level(condition, I_RECT_LEAST)
         levels = {"rectifier input at 0.12 uA": least_level,
                   f"rectifier input at {most * 1e6:.2f} uA": self.mirror_level(condition, most),
@@ -342,9 +369,51 @@ class Design:
         return Verdict("R9 " + verdict.name, verdict.figure, verdict.limit, verdict.unit,
                        verdict.ok, verdict.about + f", at {least}")
 
+    def rectifier_bias_check(self):
+        """The cascode gate keeps the output mirror saturated at the largest current."""
+        most = self.largest_rectifier_current()
+        margins = []
+        for condition in self.conditions:
+            gate = self.point("cascode_bias", condition)["vgs"]
+            cascode = self.point("cascode_out", condition, most)
+            mirror = self.point("mirror_out", condition, most)
+            margins.append((gate - cascode["vgs"] - mirror["vdsat"] - HEADROOM, condition))
+        margin, condition = min(margins)
+        return Verdict("rectifier cascode bias", margin, 0.0, "V", margin >= 0,
+                       f"least at {condition}, {most * 1e6:.2f} uA")
+
+    @staticmethod
+    def largest_rectifier_current():
+        """C_H times the steepest slope of the input, at V1 and 5.5 V."""
+        v1 = budgets.amplitudes(max(budgets.SUPPLY_RANGE))[0]
+        return C_HOLD * 2 * math.pi * F0 * v1
+
+    @staticmethod
+    def trough_current_share(temp, offset=0.1):
+        """Share of the weak-inversion output current left with HOLD at its lowest.
+
+        HOLD reaches VTH1 at 3.0 V less the planted offset, and the output
+        device then works at VDS = HOLD: I/I_sat = 1 - exp(-VDS/Vt).
+        """
+        lowest = budgets.thresholds(min(budgets.SUPPLY_RANGE))[0] - offset
+        thermal = 1.380649e-23 * (temp + 273.15) / 1.602176634e-19
+        return lowest, 1 - math.exp(-lowest / thermal)
+
     def checks(self):
         return [self.ugf_check(), self.gain_check(), self.headroom_check(),
                 self.booster_level_check(), self.fold_level_check(), self.folding_pole_check(),
                 self.booster_window_check(), self.swing_check(), self.mirror_pole_check(),
-                self.hold_charge_check(), self.compare_speed_check(),
+                self.rectifier_bias_check(), self.hold_charge_check(), self.compare_speed_check(),
                 self.compare_speed_check(C_COMPARE_PLANNED)]
+
+
+def instance_rows(groups):
+    """Rows of an instance table as the sizes give them, by group name."""
+    rows = {}
+    for item in groups:
+        row = {"primitive": item.primitive, "kind": item.device[0], "w": item.w, "l": item.l,
+               "fingers": item.fingers}
+        if item.primitive != "DiffPair":
+            row["part"] = item.part
+        rows[item.name] = row
+    return rows

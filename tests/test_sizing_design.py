@@ -1,0 +1,63 @@
+"""First sizes of the OTA and the rectifier"""
+
+import dataclasses
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from gallerycells.sizing import design as d
+from gallerycells.sizing.budgets import BudgetError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def design():
+    return d.Design()
+
+
+@pytest.mark.parametrize("block, groups", [("gc_ota", d.OTA), ("gc_peak_compare", d.RECTIFIER)])
+def test_instance_tables_hold_the_computed_sizes(block, groups):
+    with open(ROOT / "blocks" / block / "instances.toml", "rb") as handle:
+        table = tomllib.load(handle)
+    for entry in table.values():
+        entry.pop("cell", None)
+    assert table == d.instance_rows(groups)
+
+
+def test_every_check_is_met(design):
+    for verdict in design.checks():
+        print(verdict.line())
+        assert verdict.ok, verdict.line()
+
+
+def test_quarter_pair_current_misses_the_gm(design):
+    pair = dataclasses.replace(d.OTA[0], current=d.PAIR_CURRENT / 4)
+    weak = d.Design(design.tables, ota=(pair,) + d.OTA[1:])
+    verdict = weak.ugf_check()
+    print(verdict.line())
+    assert not verdict.ok
+
+
+def test_gm_at_the_slowest_condition_by_hand(design):
+    """gm of the pair at ss, 125 C, 3.0 V is the table's gm/Id times 35 uA."""
+    point = design.tables["pfet"].lookup("ss", 125, 3.0, 1.0, 0.5)
+    assert design.gm(("ss", 125, 3.0)) == pytest.approx(point["gm_id"] * 35e-6)
+    assert design.gm(("ss", 125, 3.0)) == min(design.gm(c) for c in design.conditions)
+
+
+def test_largest_rectifier_current_by_hand(design):
+    # 2 pF x 2 pi x 200 kHz x 2.475 V is 6.22 uA, so the OTA sources 31.1 uA
+    assert design.largest_rectifier_current() == pytest.approx(6.22e-6, rel=1e-3)
+
+
+def test_wide_bias_diode_breaks_the_cascode_bias(design):
+    thin = dataclasses.replace(design.rectifier["cascode_bias"], w=5.0)
+    rectifier = tuple(thin if item.name == "cascode_bias" else item for item in d.RECTIFIER)
+    assert not d.Design(design.tables, rectifier=rectifier).rectifier_bias_check().ok
+
+
+def test_unknown_group_fails(design):
+    with pytest.raises(BudgetError):
+        design.point("nokit_group", ("tt", 27, 5.0))
