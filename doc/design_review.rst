@@ -10,11 +10,13 @@ review of the plan, the fix that the architecture plan now holds, and the test
 or run that must show the fault gone. Where a later finding broke an earlier
 fix (R10, R11 and R13), the earlier row names the row that replaces it.
 
-Only the first layout cells are built today. These are the DiffPair and
-GuardRing primitives and the pair cells ``gc_ota_pair`` and
+Only the first layout cells and the sizing are built today. These are the
+DiffPair and GuardRing primitives and the pair cells ``gc_ota_pair`` and
 ``gc_clock_pair``, which ``signoff run signoff/gc_qmeter.toml`` checks for
 DRC, LVS and extraction, together with the planted ``pair_spacing`` fault that
-DRC must catch. When a row says "not built yet", you will find its keys in
+DRC must catch, and ``gallerycells.sizing`` (``make sizing``), whose checks of
+the fixes of R1, R3, R4, R8, R9 and R11 have their own tests. The sizing tests
+cover the arithmetic of a fix, never the bench run that the row asks for. When a row says "not built yet", you will find its keys in
 ``signoff/pending``, which CI prints, and the row stays open until the planned
 run exists and passes.
 
@@ -38,10 +40,13 @@ run exists and passes.
        compare) while the inputs stay at VTH1 and VTH2. The testbench prints
        the lower gain, and sizing rejects a bench output level outside the
        output swing.
-     - Not built yet (``gc_qmeter:spec:ota_dc_gain``,
-       ``gallerycells:part:sizing``). Planned as ``ota_ac`` at ``ss_3v0_hot``
-       with ``--at vdd=3.0,temp=-40`` at VTH1, and a sizing test of the swing
-       check.
+     - Sizing test of the swing check:
+       ``tests/test_sizing_budgets.py`` (a level just inside and just past the
+       window, the closest level picked in both orders, garbled levels), and
+       ``make sizing`` shows the rectifier levels and the buffer trip 0.456 V
+       inside the window at 3.0 V, ss, -40 C. The bench is not built yet
+       (``gc_qmeter:spec:ota_dc_gain``). It is planned as ``ota_ac`` at
+       ``ss_3v0_hot`` with ``--at vdd=3.0,temp=-40`` at VTH1.
    * - R2
      - The ``swapped_phases`` fault had no switch to swap, because the hold
        capacitor stays on OTA P in both phases. Swapping PHI by hand broke the
@@ -68,10 +73,13 @@ run exists and passes.
        degrees at 0.12 uA and 125 C). Sizing holds
        I_rect >= 2.4 k^2 n Vt C_g gm / C_H, and ``peak_loop`` runs at
        0.12 uA and 6 uA.
-     - Not built yet (``gc_qmeter:spec:peak_loop_pm``,
-       ``gallerycells:cell:cascode_mirror``, ``gallerycells:part:sizing``). Planned
-       as ``peak_loop`` at ``ss_3v0_hot`` and ``fs_5v5_hot`` at both
-       currents, and a sizing test of the pole condition.
+     - Sizing test of the pole condition: ``tests/test_sizing_budgets.py``
+       (the least current by hand, a current just above and just below it,
+       the weak-inversion form of the plan). ``make sizing`` gives a least
+       current of 0.084 uA against 0.12 uA with the first rectifier sizes.
+       The bench is not built yet (``gc_qmeter:spec:peak_loop_pm``,
+       ``gallerycells:cell:cascode_mirror``). It is planned as ``peak_loop`` at
+       ``ss_3v0_hot`` and ``fs_5v5_hot`` at both currents.
    * - R4
      - The gate of the rectifier output cascode followed the OTA output and
        fell from 0.94 V to 0 V after the peak, coupling charge onto HOLD
@@ -82,11 +90,13 @@ run exists and passes.
      - A wide-swing cascode mirror takes the output cascode gate from a fixed
        bias, and the clamp stays on the mirror input. Sizing holds the charge
        injected onto C_H below 0.5 mV.
-     - Not built yet (``gc_qmeter:spec:offset_residual_v1``,
-       ``gc_qmeter:spec:offset_residual_v2``, ``gallerycells:part:sizing``).
-       Planned as a two-device transient in ``tests/cases`` with the 0.5 mV
-       bound, and ``peak_offset`` at VTH1 and VTH2 at 3.0 V, sf cold and fs
-       hot.
+     - Sizing test of the bound: ``tests/test_sizing_budgets.py`` (1 fF by
+       1 V into 2 pF just below and just past 0.5 mV, signed couplings,
+       garbled couplings). ``make sizing`` estimates 0.272 mV for the first
+       sizes. Not built yet: the two-device transient in ``tests/cases`` with
+       the 0.5 mV bound, and ``peak_offset`` at VTH1 and VTH2 at 3.0 V, sf
+       cold and fs hot (``gc_qmeter:spec:offset_residual_v1``,
+       ``gc_qmeter:spec:offset_residual_v2``).
    * - R5
      - The locked rows imply 305 bench runs and the faults 55 more. At about
        4 s of model load per run and 54 s per ring-down, the benches alone
@@ -133,11 +143,12 @@ run exists and passes.
      - The testbench reports, beside the counted error, the worst count that
        the V1 and V2 trip amplitudes allow over one decrement of starting
        amplitude. R11 replaces the way the trip amplitudes are found.
-     - Not built yet (``gc_qmeter:spec:q_error``,
-       ``gallerycells:part:ringdown_analysis``). Planned as
-       ``qmeter_ring_down`` printing the worst ``q_error_pct``, and a unit
-       test of the worst-count arithmetic with counts just either side of the
-       limit.
+     - Unit test of the worst-count arithmetic:
+       ``tests/test_sizing_budgets.py`` (counts that read -1.99 % and -2.01 %,
+       floor and ceil each the larger in turn, swapped and missing
+       amplitudes). The bench is not built yet (``gc_qmeter:spec:q_error``,
+       ``gallerycells:part:ringdown_analysis``). It is planned as
+       ``qmeter_ring_down`` printing the worst ``q_error_pct``.
    * - R9
      - The offset testbench compared against a held input with no time limit.
        At 200 kHz the compare phase lasts 2.5 us, and slewing the OTA output
@@ -148,10 +159,13 @@ run exists and passes.
        VTH2, and reads CMP within the 2.5 us compare while the reference ramps
        by 20 mV. The output buffer trips 0.3 V from the OTA output level at
        the end of track. R10 replaces the reference ramp.
-     - Not built yet (``gc_qmeter:spec:offset_residual_v1``,
-       ``gc_qmeter:spec:offset_residual_v2``, ``gallerycells:part:sizing``).
-       Planned as ``peak_offset`` at ``ss_3v0_hot`` and ``ff_5v5_cold``, and
-       a sizing test of the compare-speed budget.
+     - Sizing test of the compare-speed budget:
+       ``tests/test_sizing_budgets.py`` (the plan's 0.8 pF and 350 uS give
+       0.274 mV, a capacitance just past 0.3 mV fails, and the 2.75 V swing
+       of case C4 needs 2.51 mV). The bench is not built yet
+       (``gc_qmeter:spec:offset_residual_v1``,
+       ``gc_qmeter:spec:offset_residual_v2``). It is planned as ``peak_offset`` at
+       ``ss_3v0_hot`` and ``ff_5v5_cold``.
    * - R10
      - The R9 fix ramped the reference by 20 mV in 2.5 us. Past the crossing
        the output grows as gm r t^2 / 2C and reaches the 0.3 V trip only
@@ -176,10 +190,10 @@ run exists and passes.
        amplitude of a steady 200 kHz sine through the whole cell with the
        offset planted. The worst of floor and ceil of n_eff is reported beside
        the counted error.
-     - Not built yet (``gc_qmeter:spec:q_error``,
-       ``gallerycells:cell:gc_qmeter``, ``gallerycells:part:sizing``). Planned as
-       ``qmeter_ring_down`` printing ``v1_eff`` and ``v2_eff``, and a sizing
-       test of the worst-count arithmetic either side of 2 %.
+     - Sizing test of the worst-count arithmetic either side of 2 %, as in
+       R8. The bench is not built yet (``gc_qmeter:spec:q_error``,
+       ``gallerycells:cell:gc_qmeter``). It is planned as ``qmeter_ring_down``
+       printing ``v1_eff`` and ``v2_eff``.
    * - R12
      - ``peak_offset`` printed the residual of larger magnitude over both
        thresholds. With r(VTH2) ~ N(0.2, 0.65) mV and r(VTH1) ~ N(0.1,
