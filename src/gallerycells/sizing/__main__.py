@@ -71,6 +71,11 @@ def show_budgets():
     print(f"table 1 gives Q = {b.PUBLISHED_Q}; the recomputed Q differs from it by "
           f"{100 * (b.q_from_count(980, b.PUBLISHED_V1, b.PUBLISHED_V2) / b.PUBLISHED_Q - 1):+.2f} %")
 
+    heading("OTA transconductance, gm = 2 pi UGF C")
+    ugf = b.spec_row("ota_ugf")["min"]
+    print(f"{ugf} MHz into {d.C_LOAD * 1e12:g} pF needs {2 * math.pi * ugf * 1e6 * d.C_LOAD * 1e6:.1f} uS; "
+          f"{d.GM_PLANNED * 1e6:.0f} uS planned for the output node's own capacitance")
+
     heading(f"residual split of the offset rows ({residual} mV)")
     rest = residual - b.HOLD_BOUND_MV - b.COMPARE_OVERDRIVE_MV
     print(f"charge on HOLD {b.HOLD_BOUND_MV} mV, compare overdrive {b.COMPARE_OVERDRIVE_MV} mV, "
@@ -80,7 +85,7 @@ def show_budgets():
 def show_sizes(design):
     for title, groups in (("gc_ota", design.ota.values()), ("gc_peak_compare", design.rectifier.values())):
         heading(f"{title} first sizes, operating point at {NOMINAL}")
-        print(f"{'group':<18} {'kind':<4} {'W um':>6} {'L um':>5} {'fing':>4} {'I uA':>6} "
+        print(f"{'group':<18} {'kind':<4} {'W um':>6} {'L um':>5} {'fing':>4} {'n':>2} {'I uA':>6} "
               f"{'uA/um':>6} {'VGS V':>6} {'VDSAT V':>7} {'gm/Id':>6}")
         for item in groups:
             if item.current:
@@ -90,14 +95,15 @@ def show_sizes(design):
             else:
                 extra = "  (switch, no bias current)"
             print(f"{item.name:<18} {item.device:<4} {item.width:6.2f} {item.l:5.2f} "
-                  f"{item.fingers:4d} {item.current * 1e6:6.2f} {extra}")
-    print(f"\nOTA static current {design.supply_current() * 1e6:.0f} uA; rectifier bias "
-          f"{d.RECTIFIER_BIAS_CURRENT * 1e6:.1f} uA; the rectifier carries up to "
-          f"{design.largest_rectifier_current() / d.K_RECT * 1e6:.1f} uA in track")
-    area = sum(item.width * item.l * (2 if item.primitive == "DiffPair" else 1)
-               for item in list(design.ota.values()) + list(design.rectifier.values()))
-    print(f"gate area of these groups {area:.0f} um2 (each group counted once; the area row "
-          f"needs the layout)")
+                  f"{item.fingers:4d} {item.count:2d} {item.current * 1e6:6.2f} {extra}")
+    supply = b.spec_row("supply_current")["max"]
+    print(f"\nOTA static current {design.supply_current() * 1e6:.0f} uA, rectifier bias "
+          f"{d.RECTIFIER_BIAS_CURRENT * 1e6:.1f} uA, and the rectifier carries up to "
+          f"{design.largest_rectifier_current() / d.K_RECT * 1e6:.1f} uA in track; the "
+          f"supply_current row allows {supply} mA for the whole gc_qmeter")
+    area = sum(item.gate_area for item in list(design.ota.values()) + list(design.rectifier.values()))
+    print(f"gate area of the OTA and the rectifier {area:.0f} um2, against "
+          f"{b.spec_row('area')['max']:.0f} um2 of the area row for the bounding box of gc_qmeter")
     for temp in (-40, 125):
         lowest, share = design.trough_current_share(temp)
         print(f"HOLD at its lowest ({lowest:.2f} V) keeps {share * 100:.0f} % of the rectifier "

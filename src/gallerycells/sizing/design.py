@@ -26,7 +26,8 @@ class Group:
     """Devices of one size and current: a row of an instance table.
 
     primitive names the library primitive that draws the row, and part the
-    instance of that primitive that it belongs to.
+    instance of that primitive that it belongs to. count is the number of
+    devices of the row in the block, or of pair instances for a DiffPair.
     """
 
     name: str
@@ -38,10 +39,16 @@ class Group:
     about: str
     primitive: str = "CascodeMirror"
     part: str = ""
+    count: int = 1
 
     @property
     def width(self):
         return self.w * self.fingers
+
+    @property
+    def gate_area(self):
+        sides = 2 if self.primitive == "DiffPair" else 1
+        return self.count * sides * self.width * self.l
 
     def density(self, current=None):
         return (self.current if current is None else current) / self.width * 1e6
@@ -72,36 +79,38 @@ OTA = (
     Group("bias_p", "pfet", 2.0, 5.0, 2, IBIAS, "IBIAS diode, reference of every PMOS source",
           part="bias_p"),
     Group("sink", "nfet", 2.0, 5.0, 14, PAIR_CURRENT + CASCODE_CURRENT, "folding sinks, each",
-          part="fold_n"),
+          part="fold_n", count=2),
     Group("bias_n", "nfet", 2.0, 5.0, 2, IBIAS, "NMOS diode, reference of the sinks", part="fold_n"),
-    Group("cascode_n", "nfet", 1.0, 5.0, 4, CASCODE_CURRENT, "NMOS cascodes, each", part="fold_n"),
-    Group("cascode_p", "pfet", 1.0, 5.0, 7, CASCODE_CURRENT, "PMOS cascodes, each", part="load_p"),
+    Group("cascode_n", "nfet", 1.0, 5.0, 4, CASCODE_CURRENT, "NMOS cascodes, each", part="fold_n", count=2),
+    Group("cascode_p", "pfet", 1.0, 5.0, 7, CASCODE_CURRENT, "PMOS cascodes, each", part="load_p", count=2),
     Group("source_p", "pfet", 1.0, 5.0, 14, CASCODE_CURRENT, "PMOS output mirror, each",
-          part="load_p"),
+          part="load_p", count=2),
     Group("boost_n_pair", "pfet", 1.0, 1.25, 2, BOOSTER_PAIR,
-          "NMOS-cascode booster: PMOS input pair, each side", "DiffPair"),
+          "NMOS-cascode booster: PMOS input pair, each side, one pair in each of two boosters",
+          "DiffPair", count=2),
     Group("boost_n_tail", "pfet", 2.0, 2.5, 2, 2 * BOOSTER_PAIR, "NMOS-cascode booster: tail",
-          part="bias_p"),
+          part="bias_p", count=2),
     Group("boost_n_fold", "nfet", 2.0, 2.5, 2, BOOSTER_PAIR + BOOSTER_BRANCH,
-          "NMOS-cascode booster: folding sinks", part="boost_n_fold"),
+          "NMOS-cascode booster: folding sinks", part="boost_n_fold", count=4),
     Group("boost_n_cascode_n", "nfet", 1.0, 2.5, 1, BOOSTER_BRANCH,
-          "NMOS-cascode booster: NMOS cascodes", part="boost_n_fold"),
+          "NMOS-cascode booster: NMOS cascodes", part="boost_n_fold", count=4),
     Group("boost_n_cascode_p", "pfet", 1.0, 2.5, 1, BOOSTER_BRANCH,
-          "NMOS-cascode booster: PMOS cascodes", part="boost_n_load"),
+          "NMOS-cascode booster: PMOS cascodes", part="boost_n_load", count=4),
     Group("boost_n_mirror", "pfet", 2.0, 2.5, 1, BOOSTER_BRANCH, "NMOS-cascode booster: PMOS mirror",
-          part="boost_n_load"),
+          part="boost_n_load", count=4),
     Group("boost_p_pair", "nfet", 1.0, 1.25, 2, BOOSTER_PAIR,
-          "PMOS-cascode booster: NMOS input pair, each side", "DiffPair"),
+          "PMOS-cascode booster: NMOS input pair, each side, one pair in each of two boosters",
+          "DiffPair", count=2),
     Group("boost_p_tail", "nfet", 2.0, 2.5, 2, 2 * BOOSTER_PAIR, "PMOS-cascode booster: tail",
-          part="fold_n"),
+          part="fold_n", count=2),
     Group("boost_p_fold", "pfet", 2.0, 2.5, 4, BOOSTER_PAIR + BOOSTER_BRANCH,
-          "PMOS-cascode booster: folding sources", part="boost_p_fold"),
+          "PMOS-cascode booster: folding sources", part="boost_p_fold", count=4),
     Group("boost_p_cascode_p", "pfet", 1.0, 2.5, 1, BOOSTER_BRANCH,
-          "PMOS-cascode booster: PMOS cascodes", part="boost_p_fold"),
+          "PMOS-cascode booster: PMOS cascodes", part="boost_p_fold", count=4),
     Group("boost_p_cascode_n", "nfet", 1.0, 2.5, 1, BOOSTER_BRANCH,
-          "PMOS-cascode booster: NMOS cascodes", part="boost_p_load"),
+          "PMOS-cascode booster: NMOS cascodes", part="boost_p_load", count=4),
     Group("boost_p_mirror", "nfet", 2.0, 2.5, 1, BOOSTER_BRANCH, "PMOS-cascode booster: NMOS mirror",
-          part="boost_p_load"),
+          part="boost_p_load", count=4),
 )
 
 RECTIFIER_UNIT = 2.0
@@ -123,13 +132,6 @@ RECTIFIER = (
 
 # Input device of the output buffer, not sized yet: its gate loads the OTA in compare
 BUFFER_INPUT = Group("buffer_in", "nfet", 1.0, 1.0, 1, 0.0, "output buffer input", "")
-
-
-def group(groups, name):
-    for item in groups:
-        if item.name == name:
-            return item
-    raise BudgetError(f"no device group {name!r}")
 
 
 class Design:
@@ -230,13 +232,6 @@ class Design:
         return self.output_capacitance(condition) + buffer_gate * 1e-15
 
     # checks
-
-    def worst(self, verdicts):
-        """The failing verdict or, if all pass, the one of least margin."""
-        failing = [verdict for verdict in verdicts if not verdict.ok]
-        if failing:
-            return failing[0]
-        return min(verdicts, key=lambda v: abs(v.figure - v.limit) / max(abs(v.limit), 1e-30))
 
     def ugf_check(self):
         row = budgets.spec_row("ota_ugf")
@@ -415,5 +410,6 @@ def instance_rows(groups):
                "fingers": item.fingers}
         if item.primitive != "DiffPair":
             row["part"] = item.part
+            row["count"] = item.count
         rows[item.name] = row
     return rows
