@@ -13,7 +13,7 @@ code gives it. Run it from the repository root:
 
 ``make sizing`` ends with ``sizing: every check met`` and exit code 0, or with
 ``sizing: a check is NOT MET`` and exit code 1. CI runs both targets. Every
-figure on this page was printed by ``make sizing`` on commit 72cb4c6, unless
+figure on this page was printed by ``make sizing`` on commit bf0f912, unless
 the text names another command. The limits that the checks use (20 MHz,
 80 dB, 2 %, 0.3 % and 2 mV) are read from the specification copies in
 ``signoff/``. Nothing on this page repeats them as a limit of its own.
@@ -56,6 +56,19 @@ from 3.0 V to 5.5 V.
      - 0.5 mV for charge on HOLD, 0.3 mV for the compare overdrive, 1.2 mV
        left for mismatch and the rest
      - the bounds of R4 and R9 below
+   * - OTA transconductance
+     - 251.3 uS for 20 MHz into 2 pF, and 350 uS planned for the output
+       node's own capacitance
+     - gm = 2 pi UGF C
+   * - supply current
+     - 192 uA of static OTA current, 2.5 uA of rectifier bias, and up to
+       31.1 uA through the rectifier in track, against 1.5 mA for the whole
+       gc_qmeter
+     - sum of branch currents
+   * - area
+     - 1136 um2 of gate area in the OTA and the rectifier, against
+       60000 um2 for the bounding box of gc_qmeter
+     - sum of W L over every device
 
 The sensitivity is derived with sympy: both amplitudes move by e, the count
 follows ln((V1 + e)/(V2 + e)), and its derivative at e = 0 is
@@ -240,7 +253,9 @@ with the corner.
      - UGF between the OTA's UGF and its folding pole
 
 The exact rows, each booster's six groups included, are in
-``blocks/gc_ota/instances.toml``. A test holds every row of both instance
+``blocks/gc_ota/instances.toml``. Each row gives the primitive that will draw
+it, the part (the primitive instance) that it belongs to, the count of its
+devices in the block and the size of one device. A test holds every row of both instance
 tables equal to the groups of ``gallerycells.sizing.design``, so a size is
 changed in the code and then copied to the table. The input pair is built
 today as ``gc_ota_pair`` (DiffPair, 14 fingers of 5/1 a side). The other rows
@@ -276,7 +291,7 @@ worst, and garbled input, which must fail). The design check evaluates it at
 all 31 conditions of the tables and reports the condition with the least
 margin.
 
-.. list-table:: Checks, as printed by make sizing on commit 72cb4c6
+.. list-table:: Checks, as printed by make sizing on commit bf0f912
    :header-rows: 1
 
    * - check
