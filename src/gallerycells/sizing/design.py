@@ -73,6 +73,33 @@ CASCODE_CURRENT = 35e-6
 BOOSTER_PAIR = 2e-6
 BOOSTER_BRANCH = 2e-6
 
+def booster(side, fold_fingers, tail_part):
+    """Groups of the two boosters of one cascode kind, each a folded cascode.
+
+    The boosters of the NMOS cascodes (side n) have a PMOS input and fold into
+    NMOS, and those of the PMOS cascodes the other way round.
+    """
+    other = "p" if side == "n" else "n"
+    title = f"{side.upper()}MOS-cascode booster"
+    name = f"boost_{side}"
+    return (
+        Group(f"{name}_pair", f"{other}fet", 1.0, 1.25, 2, BOOSTER_PAIR,
+              f"{title}: {other.upper()}MOS input pair, each side, one pair in each of two "
+              f"boosters", "DiffPair", count=2),
+        Group(f"{name}_tail", f"{other}fet", 2.0, 2.5, 2, 2 * BOOSTER_PAIR, f"{title}: tail",
+              part=tail_part, count=2),
+        Group(f"{name}_fold", f"{side}fet", 2.0, 2.5, fold_fingers, BOOSTER_PAIR + BOOSTER_BRANCH,
+              f"{title}: folding {'sinks' if side == 'n' else 'sources'}", part=f"{name}_fold",
+              count=4),
+        Group(f"{name}_cascode_{side}", f"{side}fet", 1.0, 2.5, 1, BOOSTER_BRANCH,
+              f"{title}: {side.upper()}MOS cascodes", part=f"{name}_fold", count=4),
+        Group(f"{name}_cascode_{other}", f"{other}fet", 1.0, 2.5, 1, BOOSTER_BRANCH,
+              f"{title}: {other.upper()}MOS cascodes", part=f"{name}_load", count=4),
+        Group(f"{name}_mirror", f"{other}fet", 2.0, 2.5, 1, BOOSTER_BRANCH,
+              f"{title}: {other.upper()}MOS mirror", part=f"{name}_load", count=4),
+    )
+
+
 OTA = (
     Group("pair_in", "pfet", 1.0, 5.0, 14, PAIR_CURRENT, "input pair, each side", "DiffPair"),
     Group("tail", "pfet", 2.0, 5.0, 14, 2 * PAIR_CURRENT, "tail source", part="bias_p"),
@@ -85,32 +112,8 @@ OTA = (
     Group("cascode_p", "pfet", 1.0, 5.0, 7, CASCODE_CURRENT, "PMOS cascodes, each", part="load_p", count=2),
     Group("source_p", "pfet", 1.0, 5.0, 14, CASCODE_CURRENT, "PMOS output mirror, each",
           part="load_p", count=2),
-    Group("boost_n_pair", "pfet", 1.0, 1.25, 2, BOOSTER_PAIR,
-          "NMOS-cascode booster: PMOS input pair, each side, one pair in each of two boosters",
-          "DiffPair", count=2),
-    Group("boost_n_tail", "pfet", 2.0, 2.5, 2, 2 * BOOSTER_PAIR, "NMOS-cascode booster: tail",
-          part="bias_p", count=2),
-    Group("boost_n_fold", "nfet", 2.0, 2.5, 2, BOOSTER_PAIR + BOOSTER_BRANCH,
-          "NMOS-cascode booster: folding sinks", part="boost_n_fold", count=4),
-    Group("boost_n_cascode_n", "nfet", 1.0, 2.5, 1, BOOSTER_BRANCH,
-          "NMOS-cascode booster: NMOS cascodes", part="boost_n_fold", count=4),
-    Group("boost_n_cascode_p", "pfet", 1.0, 2.5, 1, BOOSTER_BRANCH,
-          "NMOS-cascode booster: PMOS cascodes", part="boost_n_load", count=4),
-    Group("boost_n_mirror", "pfet", 2.0, 2.5, 1, BOOSTER_BRANCH, "NMOS-cascode booster: PMOS mirror",
-          part="boost_n_load", count=4),
-    Group("boost_p_pair", "nfet", 1.0, 1.25, 2, BOOSTER_PAIR,
-          "PMOS-cascode booster: NMOS input pair, each side, one pair in each of two boosters",
-          "DiffPair", count=2),
-    Group("boost_p_tail", "nfet", 2.0, 2.5, 2, 2 * BOOSTER_PAIR, "PMOS-cascode booster: tail",
-          part="fold_n", count=2),
-    Group("boost_p_fold", "pfet", 2.0, 2.5, 4, BOOSTER_PAIR + BOOSTER_BRANCH,
-          "PMOS-cascode booster: folding sources", part="boost_p_fold", count=4),
-    Group("boost_p_cascode_p", "pfet", 1.0, 2.5, 1, BOOSTER_BRANCH,
-          "PMOS-cascode booster: PMOS cascodes", part="boost_p_fold", count=4),
-    Group("boost_p_cascode_n", "nfet", 1.0, 2.5, 1, BOOSTER_BRANCH,
-          "PMOS-cascode booster: NMOS cascodes", part="boost_p_load", count=4),
-    Group("boost_p_mirror", "nfet", 2.0, 2.5, 1, BOOSTER_BRANCH, "PMOS-cascode booster: NMOS mirror",
-          part="boost_p_load", count=4),
+    *booster("n", fold_fingers=2, tail_part="bias_p"),
+    *booster("p", fold_fingers=4, tail_part="fold_n"),
 )
 
 RECTIFIER_UNIT = 2.0
