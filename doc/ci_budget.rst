@@ -10,10 +10,11 @@ see how much of the hour each new cell, testbench or fault takes.
 Measured runs
 -------------
 
-Both runs below were made on a fresh clone of commit a3c09e2 (six layout
-cells, one fault, no testbenches yet) with an empty HOME. The first used all
-eight cores of the machine (``.ci/run``), the second was held to two cores
-(``taskset -c 0,1 .ci/run``, so ``nproc`` and ``-j`` are 2).
+Both runs below were made on a fresh clone of commit bb54db1 (six layout
+cells, the device tables, the sizing, one fault, no testbenches yet) with an
+empty HOME. The first used all eight cores of the machine (``.ci/run``), the
+second was held to two cores (``taskset -c 0,1 .ci/run``, so ``nproc`` and
+``-j`` are 2).
 
 .. list-table:: Step times, seconds of wall time
    :header-rows: 1
@@ -31,30 +32,40 @@ eight cores of the machine (``.ci/run``), the second was held to two cores
      - 0
      - checks for magic, netgen, ngspice, klayout, xschem and signoff
    * - python
-     - 13
      - 18
-     - venv in ``.venv`` with numpy and pytest from PyPI
+     - 20
+     - venv in ``.venv`` with numpy, sympy and pytest from PyPI
    * - layout
      - 2
      - 3
      - ``make layout``, six cells through Magic
+   * - tables
+     - 8
+     - 28
+     - ``make tables``, ten ngspice runs of one thread each
    * - test
-     - 2
-     - 2
-     - ``make test``, 45 pytest tests
+     - 7
+     - 9
+     - ``make test``, 119 pytest tests
+   * - sizing
+     - 0
+     - 1
+     - ``make sizing``, every budget and check of the sizes
    * - signoff
-     - 20
-     - 18
+     - 15
+     - 24
      - ``signoff run signoff/gc_qmeter.toml`` whole
    * - total
-     - 37
-     - 41
+     - 50
+     - 85
      - against 3600 s
 
-Inside the 2-core signoff step, DRC took 7 s, LVS 4 s, extraction 6 s and the
+Inside the 2-core signoff step, DRC took 8 s, LVS 4 s, extraction 6 s and the
 ``pair_spacing`` fault (a patched copy, its layout rebuilt and DRC run again)
-10 s. On eight cores the same checks took 6 s, 1 s, 2 s and 14 s. The runs
-differ by a few seconds from one to the next, so treat these as rough shares.
+15 s. On eight cores the same checks took 4 s, 1 s, 2 s and 10 s. The ten
+device sweeps cost about 50 CPU-seconds in all, which is why they take 28 s on
+two cores. The runs differ by a few seconds from one to the next, so treat
+these as rough shares.
 
 Plan against measurement
 ------------------------
@@ -70,19 +81,19 @@ be compared today, because no testbench exists yet.
      - measured on 2 cores
    * - install and build
      - 8
-     - 0.7 (wall time, 21 s)
+     - 1.7 with the device tables (wall time, 51 s)
    * - pytest
      - 5
-     - under 0.1
+     - 0.3 at most (wall time, 9 s)
    * - DRC, LVS, extraction of all cells
      - 14
-     - 0.6 for the six pair cells (wall time, 17 s)
+     - 0.6 for the six pair cells (wall time, 18 s)
    * - testbenches at corners and samples
      - 52
      - not built yet
    * - faults
      - 21
-     - 0.3 for ``pair_spacing`` (wall time, 10 s)
+     - 0.5 for ``pair_spacing`` (wall time, 15 s)
 
 The testbench and fault load of the plan is what decides whether the hour
 holds on two cores. It stays open in ``signoff/pending`` under

@@ -133,8 +133,8 @@ def reduce_sweep(data, device, condition):
 
         # skip the leakage floor below the table, which is flat
         below = np.nonzero(density < DENSITIES[0] / 2)[0]
-        start = below[-1] if below.size else 0
-        if below.size == 0 or np.any(np.diff(density[start:]) <= 0) or density[-1] < LEAST_TOP:
+        start = below[-1] if below.size else None
+        if start is None or np.any(np.diff(density[start:]) <= 0) or density[-1] < LEAST_TOP:
             raise TableError(f"{device} {condition} l={length}: the sweep does not rise "
                              f"monotonically from {DENSITIES[0] / 2} to {LEAST_TOP} uA/um")
         vg, gm, vth, vdsat, gds, cgg, cgdo, cdd = (series[start:] for series in
