@@ -136,7 +136,7 @@ def test_sweep_without_ngspice_fails(tmp_path, monkeypatch):
 
 def test_missing_model_library_fails(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nonexistent")
-    with pytest.raises(KitError, match="not found"):
+    with pytest.raises(KitError, match="model library .* not found"):
         t.library()
 
 

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from gallerycells.kit import SizeError
 from gallerycells.sizing import design as d
 from gallerycells.sizing.budgets import BudgetError
 
@@ -61,3 +62,17 @@ def test_wide_bias_diode_breaks_the_cascode_bias(design):
 def test_unknown_group_fails(design):
     with pytest.raises(BudgetError):
         design.point("nokit_group", ("tt", 27, 5.0))
+
+
+@pytest.mark.parametrize("change, says", [
+    ({"l": 0.49}, "poly.13"),
+    ({"w": 0.41}, "diff/tap.2"),
+    ({"w": 1.255}, "grid"),
+    ({"fingers": 0}, "whole numbers"),
+    ({"count": 1.5}, "whole numbers"),
+    ({"device": "nokit"}, "nfet or pfet"),
+])
+def test_illegal_group_size_fails(change, says):
+    dataclasses.replace(d.OTA[1], l=0.5, w=0.42)
+    with pytest.raises(SizeError, match=says):
+        dataclasses.replace(d.OTA[1], **change)

@@ -30,12 +30,19 @@ class Kit:
     def rule(self, key):
         return self.rules[key]
 
-    def magicrc(self):
+    def tech_file(self, what, *parts):
+        """Path of a file under the kit's libs.tech, refused when it is missing."""
         root = os.environ.get("PDK_ROOT", "")
-        path = os.path.join(root, self.pdk, "libs.tech", "magic", f"{self.pdk}.magicrc")
+        path = os.path.join(root, self.pdk, "libs.tech", *parts)
         if not root or not os.path.isfile(path):
-            raise KitError(f"kit {self.name}: Magic set-up {path!r} not found (is PDK_ROOT set?)")
+            raise KitError(f"kit {self.name}: {what} {path!r} not found (is PDK_ROOT set?)")
         return path
+
+    def magicrc(self):
+        return self.tech_file("Magic set-up", "magic", f"{self.pdk}.magicrc")
+
+    def models(self):
+        return self.tech_file("model library", "combined", "sky130.lib.spice")
 
 
 def check_size(owner, name, value, rules):

@@ -1,9 +1,11 @@
 """First sizes of the OTA and the rectifier"""
 
+import dataclasses
 import math
 from dataclasses import dataclass
 from functools import cached_property
 
+from gallerycells.kit import SizeError, check_size, kit as find_kit
 from gallerycells.sizing import budgets
 from gallerycells.sizing.budgets import BudgetError, Verdict
 from gallerycells.sizing.tables import DeviceTable
@@ -41,6 +43,21 @@ class Group:
     part: str = ""
     count: int = 1
 
+    def __post_init__(self):
+        rules = find_kit("sky130")
+        for key in ("w", "l"):
+            check_size(f"group {self.name}", key, getattr(self, key), rules)
+        for key, rule in (("l", "gate_length"), ("w", "gate_width")):
+            least = rules.rule(rule)
+            if getattr(self, key) < least.value:
+                raise SizeError(f"group {self.name}: {key} = {getattr(self, key)} um is below "
+                                f"{least.value} um (kit rule {least.name}, {least.about})")
+        if self.device not in ("nfet", "pfet"):
+            raise SizeError(f"group {self.name}: device {self.device!r} must be nfet or pfet")
+        if not isinstance(self.fingers, int) or self.fingers < 1 or not isinstance(self.count, int) \
+                or self.count < 1:
+            raise SizeError(f"group {self.name}: fingers and count must be whole numbers of at least 1")
+
     @property
     def width(self):
         return self.w * self.fingers
@@ -61,6 +78,12 @@ class Group:
                 "cgg": values["cgg_w"] * self.width * 1e-15,
                 "cgd": values["cgd_w"] * self.width * 1e-15,
                 "cdd": values["cdd_w"] * self.width * 1e-15}
+
+
+def tagged(finding, verdict, where):
+    """A check of the budgets named after the review finding that it covers."""
+    return dataclasses.replace(verdict, name=f"{finding} {verdict.name}",
+                               about=verdict.about + where)
 
 
 def load_tables(folder=TABLES):
@@ -160,6 +183,10 @@ class Design:
 
     def gm(self, condition):
         return self.point("pair_in", condition)["gm"]
+
+    def ugf(self, condition):
+        """OTA unity-gain frequency into the bench load and its own output, rad/s."""
+        return self.gm(condition) / (C_LOAD + self.output_capacitance(condition))
 
     def output_capacitance(self, condition):
         """Own capacitance of the OTA output: both cascode drains."""
@@ -298,8 +325,7 @@ class Design:
     def folding_pole_check(self):
         spreads = []
         for condition in self.conditions:
-            ugf = self.gm(condition) / (C_LOAD + self.output_capacitance(condition))
-            spreads.append((self.folding_pole(condition) / ugf, condition))
+            spreads.append((self.folding_pole(condition) / self.ugf(condition), condition))
         spread, condition = min(spreads)
         return Verdict("folding pole over UGF", spread, POLE_SPREAD, "", spread >= POLE_SPREAD,
                        f"least at {condition}")
@@ -308,7 +334,7 @@ class Design:
         """Each booster's UGF lies above the OTA's UGF and below the folding pole."""
         margins = []
         for condition in self.conditions:
-            ugf = self.gm(condition) / (C_LOAD + self.output_capacitance(condition))
+            ugf = self.ugf(condition)
             pole = self.folding_pole(condition)
             for side in ("n", "p"):
                 booster = self.booster_ugf(condition, side)
@@ -328,8 +354,7 @@ class Design:
         cascode_n = self.point("cascode_n", condition)
         cascode_p = self.point("cascode_p", condition)
         verdict = budgets.swing_check(levels, vdd, cascode_n["vdsat"], cascode_p["vdsat"])
-        return Verdict("R1 " + verdict.name, verdict.figure, verdict.limit, verdict.unit,
-                       verdict.ok, verdict.about + f", at {condition}")
+        return tagged("R1", verdict, f", at {condition}")
 
     def mirror_pole_check(self):
         """R3 at 0.12 uA over every condition: the condition of least margin."""
@@ -341,8 +366,7 @@ class Design:
                                                 self.gm(condition), C_HOLD, gm_id)
             found.append((verdict.figure / verdict.limit, condition, verdict))
         _, condition, verdict = min(found, key=lambda item: item[0])
-        return Verdict("R3 " + verdict.name, verdict.figure, verdict.limit, verdict.unit,
-                       verdict.ok, verdict.about + f", at {condition}")
+        return tagged("R3", verdict, f", at {condition}")
 
     def hold_charge_check(self):
         """R4: couplings onto HOLD when the clamp pulls the mirror gates to VSS."""
@@ -356,16 +380,14 @@ class Design:
             verdict = budgets.hold_charge_check(couplings, C_HOLD)
             found.append((verdict.figure, condition, verdict))
         _, condition, verdict = max(found, key=lambda item: item[0])
-        return Verdict("R4 " + verdict.name, verdict.figure, verdict.limit, verdict.unit,
-                       verdict.ok, verdict.about + f", at {condition}")
+        return tagged("R4", verdict, f", at {condition}")
 
     def compare_speed_check(self, capacitance=None):
         """R9 and R10 at the least gm, with the estimated or a given output capacitance."""
         least = min(self.conditions, key=self.gm)
         c_out = self.compare_capacitance(least) if capacitance is None else capacitance
         verdict = budgets.compare_speed_check(c_out, self.gm(least), 1 / (2 * F0))
-        return Verdict("R9 " + verdict.name, verdict.figure, verdict.limit, verdict.unit,
-                       verdict.ok, verdict.about + f", at {least}")
+        return tagged("R9", verdict, f", at {least}")
 
     def rectifier_bias_check(self):
         """The cascode gate keeps the output mirror saturated at the largest current."""

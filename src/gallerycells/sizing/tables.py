@@ -11,7 +11,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from gallerycells.kit import KitError, kit as find_kit
+from gallerycells.kit import kit as find_kit
 
 DEVICES = ("nfet", "pfet")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -72,11 +72,7 @@ def conditions(device):
 
 
 def library():
-    root = os.environ.get("PDK_ROOT", "")
-    path = os.path.join(root, find_kit("sky130").pdk, "libs.tech", "combined", "sky130.lib.spice")
-    if not root or not os.path.isfile(path):
-        raise KitError(f"model library {path!r} not found (is PDK_ROOT set?)")
-    return path
+    return find_kit("sky130").models()
 
 
 def model(device):
