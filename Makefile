@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 VENV := .venv
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all layout symbols tables device-tables sizing test signoff clean
+.PHONY: all layout symbols wiring tables device-tables sizing test signoff clean
 
 all: layout
 
@@ -16,6 +16,11 @@ layout:
 # Refresh the committed symbols from the last build
 symbols: layout
 	cp build/xschem/*.sym xschem/primitives/
+
+# Extract the last build and print the wiring capacitance of each port
+wiring: $(VENV)/done
+	signoff extract signoff/gc_qmeter.toml
+	$(VENV)/bin/python -m gallerycells.wiring build/extracted/*.spice
 
 # Sweep both thick-oxide devices in ngspice into build/tables
 tables:

@@ -40,6 +40,35 @@ def test_devices_are_generated_by_the_kit(built):
     assert all(use["cell"].startswith("sky130_fd_pr__nfet_g5v0d10v5") for use in uses)
 
 
+def port_boxes(built):
+    """The box of each port label in the Magic script, in um."""
+    lines = (built / "tcl/test_pair.tcl").read_text().splitlines()
+    boxes = {}
+    for index, line in enumerate(lines):
+        found = re.match(r"label (\S+) c ", line)
+        if found:
+            words = lines[index - 1].split()
+            assert words[0] == "box", lines[index - 1]
+            boxes[found.group(1)] = tuple(float(word.removesuffix("um")) for word in words[1:])
+    return boxes
+
+
+def test_drain_tracks_and_gate_strips_run_over_the_same_length(built):
+    boxes = port_boxes(built)
+    for first, second in (("DA", "DB"), ("GA", "GB")):
+        print(f"{first} {boxes[first]}, {second} {boxes[second]}")
+        assert boxes[first][0] == boxes[second][0]
+        assert boxes[first][2] == boxes[second][2]
+
+
+def test_dummies_sit_on_the_source_with_their_gates_on_the_body(built):
+    boxes = port_boxes(built)
+    assert boxes["S"][0] < boxes["DA"][0] and boxes["S"][2] > boxes["DA"][2]
+    netlist = (built / "spice/test_pair.spice").read_text()
+    dummies = re.findall(r"^XMD\d+ (\S+) (\S+) (\S+) (\S+) ", netlist, re.M)
+    assert dummies == [("S", "VSS", "S", "VSS")] * 2
+
+
 def test_symbol_netlists_in_subcircuit_order(built, tmp_path):
     """Place the symbol in a schematic, netlist it with xschem, and compare pin order."""
     if shutil.which("xschem") is None:

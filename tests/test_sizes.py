@@ -60,7 +60,8 @@ def test_pair_netlist_has_dummies_and_fingers():
     text = pair(fingers=4).netlist("cell", "test")
     devices = [line for line in text.splitlines() if line.startswith("X")]
     assert len(devices) == 4 + 4 + 2
-    assert sum(line.startswith("XMD") and line.count("VSS") == 4 for line in devices) == 2
+    dummies = [line.split()[1:5] for line in devices if line.startswith("XMD")]
+    assert dummies == [["S", "VSS", "S", "VSS"]] * 2
     assert ".subckt cell DA DB GA GB S VSS" in text
 
 

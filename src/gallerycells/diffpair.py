@@ -16,6 +16,8 @@ class DiffPair:
 
     w is the width of one finger, fingers the count of fingers on each side.
     Each side is split into two units of fingers/2, placed as D A B B A D.
+    A dummy has its source and drain on S and its gate on the body, so that it
+    stays off and LVS still compares its size.
     """
 
     kind: str
@@ -134,14 +136,12 @@ class DiffPair:
         middle = low + (high - low) // 10 * 5
         tracks = {"DA": high, "S": middle, "DB": low}
 
-        # land each source and drain on its metal2 track
+        # land each source and drain on its metal2 track, the dummies' on S
         script.comment("source and drain tracks")
         spans = {}
         for role, unit in placed:
-            if role == "D":
-                continue
             for index, bar in enumerate(unit.stripes):
-                net = "S" if index % 2 == 0 else "D" + role
+                net = "S" if index % 2 == 0 or role == "D" else "D" + role
                 y = tracks[net]
                 via = Rect(bar.cx - land // 2, y - land // 2, bar.cx + land // 2, y + land // 2)
 
@@ -149,17 +149,26 @@ class DiffPair:
                 script.paint("metal1", via.grown(0, end))
                 script.paint("via1", via)
                 spans[net] = via if net not in spans else spans[net].union(via)
+
+        # Run both drain tracks over the same length, so that each side sees the same wiring
+        drains = spans["DA"].union(spans["DB"])
+        spans["DA"] = Rect(drains.x0, spans["DA"].y0, drains.x1, spans["DA"].y1)
+        spans["DB"] = Rect(drains.x0, spans["DB"].y0, drains.x1, spans["DB"].y1)
         labels = {}
         for net in ("DA", "DB", "S"):
             track = spans[net].grown(end, 0)
             script.paint("metal2", track)
             labels[net] = ("metal2", track)
 
-        # join the gate pads, A along the top and B along the bottom
+        # join the gate pads, A along the top and B along the bottom, both over the same length
         script.comment("gate strips")
+        strips = {}
         for net, role, side in (("GA", "A", "top_pads"), ("GB", "B", "bottom_pads")):
             pads = [pad for unit_role, unit in placed if unit_role == role for pad in getattr(unit, side)]
-            strip = bound(pads)
+            strips[net] = bound(pads)
+        reach = strips["GA"].union(strips["GB"])
+        for net, strip in strips.items():
+            strip = Rect(reach.x0, strip.y0, reach.x1, strip.y1)
             script.paint("metal1", strip)
             labels[net] = ("metal1", strip)
 
@@ -170,18 +179,14 @@ class DiffPair:
         ring.draw(script, label=False)
         labels[self.body] = ("metal1", ring.metal()[2])
 
-        # tie each dummy to the ring with a metal1 plate
-        script.comment("dummies tied to the ring")
-        left, right = ring.metal()[2], ring.metal()[3]
-        for position, (role, unit) in enumerate(placed):
+        # Tie each dummy's gate up to the ring, which keeps it off with its source and drain on S
+        script.comment("dummy gates tied to the ring")
+        top = ring.metal()[1]
+        for role, unit in placed:
             if role != "D":
                 continue
-            plate = bound(unit.stripes + unit.top_pads + unit.bottom_pads)
-            if position == 0:
-                plate = Rect(left.x1 - 10, plate.y0, plate.x1, plate.y1)
-            else:
-                plate = Rect(plate.x0, plate.y0, right.x0 + 10, plate.y1)
-            script.paint("metal1", plate)
+            for pad in unit.top_pads:
+                script.paint("metal1", Rect(pad.x0, pad.y0, pad.x1, top.y0 + 10))
 
         # label the ports in subcircuit order
         script.comment("ports")
@@ -196,7 +201,7 @@ class DiffPair:
             for _ in range(parameters["nf"]):
                 count[role] += 1
                 if role == "D":
-                    terminals = [self.body] * 3
+                    terminals = ["S", self.body, "S"]
                 else:
                     terminals = ["D" + role, "G" + role, "S"]
                 devices.append(Mos(f"M{role}{count[role]}", *terminals, self.body,
