@@ -4,7 +4,9 @@ Design review table
 This table holds each fault found in the plan of the Q-meter, one row per
 fault. Rows R1 to R14 are the findings of the design review of the plan. Rows
 C1 to C5 are the second reading of the plan, cases 1 to 5, and each of them is
-the same fault as one or two R rows, which its fix column names. Read a row
+the same fault as one or two R rows, which its fix column names. Row L1 is
+a finding of a random draw of layout faults over the built pairs, and its
+fix is in the DiffPair primitive rather than in the plan. Read a row
 from left to right: the failing case, its severity in the words of the design
 review of the plan, the fix that the architecture plan now holds, and the test
 or run that must show the fault gone. Where a later finding broke an earlier
@@ -14,7 +16,7 @@ Only the first layout cells and the sizing are built today. These are the
 DiffPair and GuardRing primitives and the pair cells ``gc_ota_pair`` and
 ``gc_clock_pair``, which ``signoff run signoff/gc_qmeter.toml`` checks for
 DRC, LVS and extraction, together with the planted ``pair_spacing`` fault that
-DRC must catch, and ``gallerycells.sizing`` (``make sizing``), whose checks of
+DRC must catch and the ``dummy_width`` fault that LVS must catch, and ``gallerycells.sizing`` (``make sizing``), whose checks of
 the fixes of R1, R3, R4, R8, R9 and R11 have their own tests. The sizing tests
 cover the arithmetic of a fix, never the bench run that the row asks for. When a row says "not built yet", you will find its keys in
 ``signoff/pending``, which CI prints, and the row stays open until the planned
@@ -302,3 +304,28 @@ run exists and passes.
        in the CI budget document, for the layout cells built so far. The bench
        and fault load is not built yet and stays open under
        ``gallerycells:review:C5``.
+   * - L1
+     - A random draw of 27 layout faults over ``gc_ota_pair``,
+       ``gc_clock_pair`` and ``gc_limit_pair_p_uneven``, each rebuilt with
+       Magic and run through ``signoff run --only drc,lvs``, caught 18. Seven
+       survivors changed nothing electrical. Two real faults passed, a dummy
+       drawn at 0.9 W in ``gc_clock_pair`` (1.8 um against 2 um) and in
+       ``gc_limit_pair_p_uneven`` (1.23 um against 1.37 um), because every
+       terminal of a dummy was on the body and LVS drops such a device. The
+       same draw found the DA track crossing the whole row and DB only the
+       inner units, and extraction of ``gc_ota_pair`` at commit a528d02 gave
+       DA 15.29 fF against DB 13.10 fF and GA 18.12 fF against GB 15.84 fF.
+     - real layout fault passes sign-off; unequal parasitics on the two
+       sides of every pair
+     - Each dummy has its source and drain on S and its gate on the body
+       rail, so that it stays off and LVS compares its W and L. The drain
+       tracks and the gate strips of both sides run over the same length.
+     - ``dummy_width`` (``tests/faults/dummy_width.patch``, one dummy at
+       0.9 W in every pair) is caught by LVS in ``signoff run``.
+       ``tests/test_build.py`` shows equal track and strip lengths and the
+       dummies' terminals, and ``make wiring`` in CI fails when DA and DB or
+       GA and GB of a built pair are more than 5 % apart (0.1 % to 2.1 % at
+       commit cc301c6). Two misses remain, found by reasoning and with no
+       case written. netgen merges both dummies before comparing within 1 %,
+       so one dummy less than about 2 % off passes, and equal and opposite
+       errors in the two dummies cancel.

@@ -22,6 +22,7 @@ On a fresh machine with the tools below, these two commands are all you need:
 make signoff    # build every cell and the device tables into build/ and run the sign-off
 make test       # run the tests
 make sizing     # print every budget of the plan and check the first sizes
+make wiring     # extract the last build and print the wiring capacitance of each port
 ```
 
 Each creates a Python venv in `.venv` on first use and installs the package
@@ -101,12 +102,62 @@ the fingers, and each track lands on the contact stripes with a via1.
 | --- | --- | --- |
 | DA, DB | metal2 | drains of side A and side B |
 | GA, GB | metal1 | gates of side A (strip along the top) and side B (along the bottom) |
-| S | metal2 | common source |
-| VSS or VDD | metal1 | the guard ring, the body and both dummies |
+| S | metal2 | common source, and the source and drain of both dummies |
+| VSS or VDD | metal1 | the guard ring, the body and the gates of both dummies |
 
-The dummies are shorted to the body with a metal1 plate over each of them.
-An n-type pair sits inside a closed P-tap ring (VSS). A p-type pair sits in one
+Each dummy has its source and drain on S and its gate on the body rail. Its
+source and drain are one net, so it carries no current, and its gate sits at
+the rail that turns it off. Because not every terminal is on one net, LVS
+keeps the dummies and compares their W and L with the subcircuit. netgen merges
+the two dummies of a pair into one device before it compares sizes within 1 %,
+so note two limits of this check: one dummy must be more than about 2 % off to
+be caught, and equal and opposite errors in the two dummies cancel.
+
+The drain tracks DA and DB run over the same length, from the first drain of
+the row to the last, and the gate strips GA (along the top) and GB (along the
+bottom) also span the same length, so that both sides see the same wiring. An
+n-type pair sits inside a closed P-tap ring (VSS). A p-type pair sits in one
 N-well with a closed N-tap ring (VDD).
+
+### Wiring of the built pairs
+
+`make wiring` extracts the last build with `signoff extract` and prints the
+wiring capacitance of each port, summed over every extracted capacitor that
+touches the port's net (a capacitor between two ports counts on both).
+It fails when DA and DB, or GA and GB, are more than 5 % apart. The figures
+below are from `make wiring` on commit cc301c6, and the older ones from the
+same command on commit a528d02, before the tracks were balanced.
+
+| cell | DA / DB (fF) | GA / GB (fF) | apart | a528d02 DA / DB, GA / GB (fF) |
+| --- | --- | --- | --- | --- |
+| gc_ota_pair | 15.83 / 15.86 | 18.77 / 18.78 | 0.2 %, 0.1 % | 15.29 / 13.10, 18.12 / 15.84 |
+| gc_clock_pair | 2.26 / 2.29 | 2.28 / 2.27 | 1.6 %, 0.4 % | 2.09 / 1.57, 2.23 / 1.62 |
+| gc_limit_pair_n_least | 1.89 / 1.92 | 1.43 / 1.40 | 1.7 %, 1.9 % | |
+| gc_limit_pair_p_least | 1.89 / 1.91 | 1.42 / 1.39 | 1.5 %, 2.1 % | |
+| gc_limit_pair_n_large | 16.09 / 16.10 | 35.23 / 35.80 | 0.1 %, 1.6 % | |
+| gc_limit_pair_p_uneven | 4.58 / 4.61 | 4.59 / 4.55 | 0.6 %, 0.8 % | |
+
+Tying the dummies to S adds capacitance to S. `python -m gallerycells.wiring
+NETLIST --measure S --bias ...` simulates the whole capacitance on one port
+in ngspice (AC at 1 MHz, tt, 27 C, every other port held at its bias,
+devices and wiring included). On the netlists extracted from commits a528d02
+and cc301c6 it gives:
+
+| cell | bias (V) | S before | S with the dummies on it |
+| --- | --- | --- | --- |
+| gc_ota_pair | VDD 3.0, S 1.63, GA and GB 0.15, DA and DB 0.5 (36.5 uA a side) | 195.3 fF | 207.9 fF |
+| gc_clock_pair | VSS 0, S 0.5, GA and GB 1.5, DA and DB 2.0 (1.05 uA a side) | 18.1 fF | 23.9 fF |
+
+Of the 12.6 fF added on gc_ota_pair, 3.9 fF is wiring and the rest is the
+dummies' junctions and gate overlaps. This is harmless for both circuits.
+A differential input moves the two sides in opposite directions, so S stays
+still and its capacitance takes no part in the differential gain or the UGF.
+It sets only the pole of the common-mode path at about 2 gm / (2 pi C_S). With
+the OTA pair's 357 uS a side (the sizing's figure at ss, 125 C, 3.0 V) this
+pole moves from about 580 MHz to 550 MHz, far above the 20 MHz least UGF. In
+the clock comparator the extra 5.8 fF only slows the tail's answer to a
+common-mode step, and the comparator is still to be sized with it
+(`gallerycells:part:sizing_clock`).
 
 Each generator refuses an illegal size with a `SizeError` that names the
 parameter, the limit and the kit rule, for example:
@@ -155,11 +206,14 @@ device tables in `tables/` to the ones that `make tables` just swept. After a
 change to a primitive, run `make symbols`, and after a change to the sweep,
 run `make device-tables`, then commit the result.
 
-The planted fault `pair_spacing` (`tests/faults/pair_spacing.patch`) moves the
-pair's units closer than the kit allows, and DRC must catch it.
+Two planted faults are run on every build. `pair_spacing`
+(`tests/faults/pair_spacing.patch`) moves the pair's units closer than the kit
+allows, and DRC must catch it. `dummy_width`
+(`tests/faults/dummy_width.patch`) draws the left dummy of every pair at 0.9 W,
+and LVS must catch it.
 
 `.ci/run` installs what it uses, checks that the tools are present, builds
-the cells and the device tables, runs `make test`, `make sizing` and
+the cells, runs `make wiring`, builds the device tables, runs `make test`, `make sizing` and
 `signoff run` whole, and prints the open items and the wall time of each
 step. The step times are kept in
 `doc/ci_budget.rst`, and the findings of the design review of the plan with
