@@ -92,6 +92,7 @@ def test_missing_netlist_fails(tmp_path):
     (".subckt pair DA VSS\nR1 DA VSS 10\n.ends\n", "no capacitors"),
     ("* nothing here\n", "no subcircuit"),
     (".subckt\n", "without ports"),
+    (".subckt a DA\nC1 DA 0 1f\n.ends\n.subckt b DA\n.ends\n", "a second subcircuit"),
 ])
 def test_garbled_netlist_fails(tmp_path, text, says):
     path = tmp_path / "garbled.spice"
