@@ -2,8 +2,8 @@
 
 from dataclasses import dataclass
 
-from gallerycells.geometry import Rect, bound, um
-from gallerycells.guardring import GuardRing
+from gallerycells import rows
+from gallerycells.geometry import bound, um
 from gallerycells.kit import SizeError, check_size, kit as find_kit
 from gallerycells.views import Mos, Script, subcircuit, symbol
 
@@ -61,12 +61,7 @@ class DiffPair:
     @property
     def least_width(self):
         """Finger width that fits the DA, S and DB tracks with via1 ends, rounded up to 0.01 um."""
-        rules = find_kit(self.kit)
-        land = um(rules.rule("via1_land").value)
-        pitch = land + um(rules.rule("met2_space").value)
-        end = um(rules.rule("via1_end").value)
-        need = 2 * pitch + land + 2 * end
-        return -(-need // 10) * 10 / 1000
+        return -(-rows.Tracks(self.kit).least_height(3) // 10) * 10 / 1000
 
     @property
     def model(self):
@@ -102,91 +97,48 @@ class DiffPair:
 
     def probes(self):
         """The distinct devices that the layout needs from the kit generator."""
-        seen = []
-        for _, parameters in self.units():
-            if parameters not in seen:
-                seen.append(parameters)
-        return [(self.model, parameters) for parameters in seen]
+        return [(self.model, parameters) for parameters in rows.distinct(self.units())]
 
     def draw(self, cell, devices):
         """Return the Magic script of the pair; devices maps probe index to Device."""
-        probes = [parameters for _, parameters in self.probes()]
         script = Script(cell)
-        gap = um(self.spacing)
-
-        # place the units in a row on a common diffusion baseline
         script.comment("units D A B B A D")
-        placed = []
-        cursor = 0
-        for index, (role, parameters) in enumerate(self.units()):
-            device = devices[probes.index(parameters)]
-            x, y = cursor - device.diff.x0, -device.diff.y0
-            script.gencell(self.model, f"{role}{index}", x, y, parameters)
-            unit = device.moved(x, y)
-            placed.append((role, unit))
-            cursor = unit.diff.x1 + gap
-
-        # find the three track heights inside the contact stripes
-        rules = find_kit(self.kit)
-        stripe = placed[1][1].stripes[0]
-        land = um(rules.rule("via1_land").value)
-        end = um(rules.rule("via1_end").value)
-        low = stripe.y0 + end + land // 2
-        high = stripe.y1 - end - land // 2
-        middle = low + (high - low) // 10 * 5
-        tracks = {"DA": high, "S": middle, "DB": low}
+        placed = rows.place(script, self.model, self.units(), devices, um(self.spacing))
 
         # land each source and drain on its metal2 track, the dummies' on S
         script.comment("source and drain tracks")
-        spans = {}
+        tracks = rows.Tracks(self.kit)
+        heights = dict(zip(("DB", "S", "DA"), tracks.heights(placed[1][1].stripes[0], 3)))
+        vias = {}
         for role, unit in placed:
             for index, bar in enumerate(unit.stripes):
                 net = "S" if index % 2 == 0 or role == "D" else "D" + role
-                y = tracks[net]
-                via = Rect(bar.cx - land // 2, y - land // 2, bar.cx + land // 2, y + land // 2)
-
-                # Repeat the stripe's metal1 in the top cell, where Magic checks the via end rule
-                script.paint("metal1", via.grown(0, end))
-                script.paint("via1", via)
-                spans[net] = via if net not in spans else spans[net].union(via)
+                vias.setdefault(net, []).append(tracks.land_on(script, bar, heights[net]))
 
         # Run both drain tracks over the same length, so that each side sees the same wiring
-        drains = spans["DA"].union(spans["DB"])
-        spans["DA"] = Rect(drains.x0, spans["DA"].y0, drains.x1, spans["DA"].y1)
-        spans["DB"] = Rect(drains.x0, spans["DB"].y0, drains.x1, spans["DB"].y1)
-        labels = {}
-        for net in ("DA", "DB", "S"):
-            track = spans[net].grown(end, 0)
-            script.paint("metal2", track)
-            labels[net] = ("metal2", track)
+        drains = bound(vias["DA"] + vias["DB"])
+        labels = {net: ("metal2", tracks.paint(script, vias[net], drains.x0, drains.x1))
+                  for net in ("DA", "DB")}
+        labels["S"] = ("metal2", tracks.paint(script, vias["S"]))
 
         # join the gate pads, A along the top and B along the bottom, both over the same length
         script.comment("gate strips")
-        strips = {}
-        for net, role, side in (("GA", "A", "top_pads"), ("GB", "B", "bottom_pads")):
-            pads = [pad for unit_role, unit in placed if unit_role == role for pad in getattr(unit, side)]
-            strips[net] = bound(pads)
-        reach = strips["GA"].union(strips["GB"])
-        for net, strip in strips.items():
-            strip = Rect(reach.x0, strip.y0, reach.x1, strip.y1)
-            script.paint("metal1", strip)
-            labels[net] = ("metal1", strip)
+        pads = {net: [pad for unit_role, unit in placed if unit_role == role
+                      for pad in getattr(unit, side)]
+                for net, role, side in (("GA", "A", "top_pads"), ("GB", "B", "bottom_pads"))}
+        reach = bound(pads["GA"] + pads["GB"])
+        for net in ("GA", "GB"):
+            labels[net] = ("metal1", rows.strip(script, pads[net], reach.x0, reach.x1))
 
         # enclose everything in the ring
-        clearance = um(self.clearance)
-        inner = bound([unit.bbox for _, unit in placed]).grown(clearance)
-        ring = GuardRing("ptap" if self.kind == "n" else "nwell", inner, kit=self.kit)
-        ring.draw(script, label=False)
+        inner = bound([unit.bbox for _, unit in placed]).grown(um(self.clearance))
+        ring = rows.ring_around(script, self.kind, inner, self.kit)
         labels[self.body] = ("metal1", ring.metal()[2])
 
         # Tie each dummy's gate up to the ring, which keeps it off with its source and drain on S
         script.comment("dummy gates tied to the ring")
-        top = ring.metal()[1]
-        for role, unit in placed:
-            if role != "D":
-                continue
-            for pad in unit.top_pads:
-                script.paint("metal1", Rect(pad.x0, pad.y0, pad.x1, top.y0 + 10))
+        dummies = [pad for role, unit in placed if role == "D" for pad in unit.top_pads]
+        rows.tie_to_side(script, dummies, ring.metal()[1])
 
         # label the ports in subcircuit order
         script.comment("ports")
