@@ -136,11 +136,25 @@ def test_no_tables_fail(tmp_path):
         instances((str(tmp_path / "none" / "*.toml"),))
 
 
-def test_planned_primitive_is_sized_but_not_built(tmp_path):
+def test_sizing_row_is_not_built(tmp_path):
     entry = '[m]\nprimitive = "CascodeMirror"\npart = "x"\nkind = "n"\nw = 2.0\nl = 1.0\nfingers = 1\n'
+    assert instances(table(tmp_path, entry)) == []
+    with pytest.raises(ValueError, match="sizing row of part x"):
+        instances(table(tmp_path, entry + 'cell = "c"\n'))
+
+
+def test_planned_primitive_is_not_built(tmp_path):
+    entry = '[s]\nprimitive = "Switch"\nkind = "n"\nw = 2.0\nl = 0.5\n'
     assert instances(table(tmp_path, entry)) == []
     with pytest.raises(ValueError, match="not written yet"):
         instances(table(tmp_path, entry + 'cell = "c"\n'))
+
+
+def test_mirror_with_illegal_size_in_table_fails(tmp_path):
+    entry = ('[m]\nprimitive = "CascodeMirror"\ncell = "c"\nkind = "n"\nw = 1.0\nl = 1.0\n'
+             'cascode_l = 1.0\nbranches = [1, 1]\n')
+    with pytest.raises(SizeError, match="1.63 um"):
+        instances(table(tmp_path, entry))
 
 
 def test_unbuilt_pair_with_illegal_size_fails(tmp_path):

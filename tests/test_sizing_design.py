@@ -22,9 +22,29 @@ def design():
 def test_instance_tables_hold_the_computed_sizes(block, groups):
     with open(ROOT / "blocks" / block / "instances.toml", "rb") as handle:
         table = tomllib.load(handle)
-    for entry in table.values():
-        entry.pop("cell", None)
-    assert table == d.instance_rows(groups)
+    sized = {}
+    for name, entry in table.items():
+        if "part" in entry or entry["primitive"] == "DiffPair":
+            entry.pop("cell", None)
+            sized[name] = entry
+    assert sized == d.instance_rows(groups)
+
+
+@pytest.mark.parametrize("block, cell, mirror, cascode", [
+    ("gc_peak_compare", "rectifier", ("mirror_in", "mirror_out"), ("cascode_in", "cascode_out")),
+    ("gc_ota", "load", ("source_p", "source_p"), ("cascode_p", "cascode_p")),
+])
+def test_mirror_cells_draw_the_sized_groups(block, cell, mirror, cascode):
+    with open(ROOT / "blocks" / block / "instances.toml", "rb") as handle:
+        entry = tomllib.load(handle)[cell]
+    groups = {group.name: group for group in d.OTA + d.RECTIFIER}
+    print(f"{block} {cell}: {entry}")
+    assert entry["w"] == groups[mirror[0]].w == groups[cascode[0]].w
+    assert entry["l"] == groups[mirror[0]].l
+    assert entry["cascode_l"] == groups[cascode[0]].l
+    assert entry["branches"] == [groups[name].fingers for name in mirror]
+    assert entry.get("cascode_fingers", entry["branches"]) == [groups[name].fingers
+                                                              for name in cascode]
 
 
 def test_every_check_is_met(design):

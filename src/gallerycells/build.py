@@ -10,12 +10,13 @@ from concurrent.futures import ProcessPoolExecutor
 
 from gallerycells.diffpair import DiffPair
 from gallerycells.kit import kit as find_kit
+from gallerycells.mirror import CascodeMirror
 from gallerycells import magic
 
-PRIMITIVES = {"DiffPair": DiffPair}
+PRIMITIVES = {"DiffPair": DiffPair, "CascodeMirror": CascodeMirror}
 
 # Primitives of the plan that are not written yet: a table may size them but not build them
-PLANNED = ("CascodeMirror", "MimArray", "Switch")
+PLANNED = ("MimArray", "Switch")
 GENERATOR = "python -m gallerycells.build"
 
 
@@ -35,6 +36,13 @@ def instances(patterns=TABLES):
             entry = dict(entry)
             primitive = entry.pop("primitive", None)
             cell = entry.pop("cell", None)
+
+            # A sizing row gives one device group of a part, which a built cell draws
+            if "part" in entry:
+                if cell:
+                    raise ValueError(f"{path}: instance {name} is a sizing row of part "
+                                     f"{entry['part']} and cannot name cell {cell}")
+                continue
             if primitive in PLANNED:
                 if cell:
                     raise ValueError(f"{path}: instance {name} asks for cell {cell}, but "

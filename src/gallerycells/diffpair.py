@@ -4,14 +4,14 @@ from dataclasses import dataclass
 
 from gallerycells import rows
 from gallerycells.geometry import bound, um
-from gallerycells.kit import SizeError, check_size, kit as find_kit
+from gallerycells.kit import SizeError
 from gallerycells.views import Mos, Script, subcircuit, symbol
 
 PATTERN = "DABBAD"
 
 
 @dataclass(frozen=True)
-class DiffPair:
+class DiffPair(rows.Transistors):
     """An ABBA pair with a dummy at each end, inside its guard ring.
 
     w is the width of one finger, fingers the count of fingers on each side.
@@ -29,48 +29,10 @@ class DiffPair:
     kit: str = "sky130"
 
     def __post_init__(self):
-        rules = find_kit(self.kit)
-
-        def refuse(name, value, rule, text):
-            raise SizeError(f"DiffPair: {name} = {value} {text} (kit rule {rule.name}, {rule.about})")
-
-        if self.kind not in ("n", "p"):
-            raise SizeError(f"DiffPair: kind {self.kind!r} must be 'n' or 'p'")
-        for name in ("w", "l", "spacing", "clearance"):
-            check_size("DiffPair", name, getattr(self, name), rules)
-        length = rules.rule("gate_length")
-        if self.l < length.value:
-            refuse("l", self.l, length, f"um is below {length.value} um")
-        width = rules.rule("gate_width")
-        if self.w < width.value:
-            refuse("w", self.w, width, f"um is below {width.value} um")
-        land = rules.rule("via1_land")
-        if self.w < self.least_width:
-            refuse("w", self.w, land, f"um is below {self.least_width} um, the finger height "
-                   f"that three via1 tracks need at the metal2 pitch")
+        self.check_sizes(["l"])
         if not isinstance(self.fingers, int) or self.fingers < 2 or self.fingers % 2:
             raise SizeError(f"DiffPair: fingers = {self.fingers!r} must be an even count of at "
                             f"least 2, because each side is split into two units")
-        space = rules.rule("diff_space")
-        if self.spacing < space.value:
-            refuse("spacing", self.spacing, space, f"um is below {space.value} um")
-        tap = rules.rule("diff_tap_space")
-        if self.clearance < tap.value:
-            refuse("clearance", self.clearance, tap, f"um is below {tap.value} um")
-
-    @property
-    def least_width(self):
-        """Finger width that fits the DA, S and DB tracks with via1 ends, rounded up to 0.01 um."""
-        return -(-rows.Tracks(self.kit).least_height(3) // 10) * 10 / 1000
-
-    @property
-    def model(self):
-        rules = find_kit(self.kit)
-        return rules.nfet if self.kind == "n" else rules.pfet
-
-    @property
-    def body(self):
-        return "VSS" if self.kind == "n" else "VDD"
 
     @property
     def ports(self):

@@ -2,16 +2,68 @@
 
 from gallerycells.geometry import Rect, bound, um
 from gallerycells.guardring import GuardRing
-from gallerycells.kit import kit as find_kit
+from gallerycells.kit import SizeError, check_size, kit as find_kit
 
 
-def place(script, model, units, devices, gap, base=0, names=None):
+class Transistors:
+    """What every primitive of thick-oxide transistor rows shares.
+
+    The primitive has the fields kind, w, spacing, clearance and kit, and
+    says how many metal2 tracks its tallest row needs (track_count).
+    """
+
+    track_count = 3
+
+    @property
+    def model(self):
+        rules = find_kit(self.kit)
+        return rules.nfet if self.kind == "n" else rules.pfet
+
+    @property
+    def body(self):
+        return "VSS" if self.kind == "n" else "VDD"
+
+    @property
+    def least_width(self):
+        """Finger width that fits the tracks with via1 ends, rounded up to 0.01 um."""
+        return -(-Tracks(self.kit).least_height(self.track_count) // 10) * 10 / 1000
+
+    def check_sizes(self, lengths):
+        """Refuse a kind, width, gate length, spacing or clearance that the kit forbids."""
+        owner = type(self).__name__
+        rules = find_kit(self.kit)
+
+        def refuse(name, value, rule, text):
+            raise SizeError(f"{owner}: {name} = {value} {text} (kit rule {rule.name}, {rule.about})")
+
+        if self.kind not in ("n", "p"):
+            raise SizeError(f"{owner}: kind {self.kind!r} must be 'n' or 'p'")
+        for name in ("w", *lengths, "spacing", "clearance"):
+            check_size(owner, name, getattr(self, name), rules)
+        length = rules.rule("gate_length")
+        for name in lengths:
+            if getattr(self, name) < length.value:
+                refuse(name, getattr(self, name), length, f"um is below {length.value} um")
+        width = rules.rule("gate_width")
+        if self.w < width.value:
+            refuse("w", self.w, width, f"um is below {width.value} um")
+        if self.w < self.least_width:
+            refuse("w", self.w, rules.rule("via1_land"), f"um is below {self.least_width} um, the "
+                   f"finger height that {self.track_count} via1 tracks need at the metal2 pitch")
+        for name, key in (("spacing", "diff_space"), ("clearance", "diff_tap_space")):
+            rule = rules.rule(key)
+            if getattr(self, name) < rule.value:
+                refuse(name, getattr(self, name), rule, f"um is below {rule.value} um")
+
+
+def place(script, model, units, devices, gap, base=0, names=None, probes=None):
     """Place (role, parameters) units left to right, diffusions gap apart, on one baseline.
 
-    devices maps each distinct parameter dictionary, in the order of first
-    use, to the Device that the probe read back. Returns [(role, Device)].
+    devices holds the Device that the probe read back for each parameter
+    dictionary of probes (by default the distinct ones of units, in the order
+    of first use). Returns [(role, Device)].
     """
-    probes = distinct(units)
+    probes = probes or distinct(units)
     placed = []
     cursor = 0
     for index, (role, parameters) in enumerate(units):
