@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 VENV := .venv
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all layout symbols wiring tables device-tables sizing test signoff clean
+.PHONY: all layout symbols wiring rings tables device-tables sizing test signoff clean
 
 all: layout
 
@@ -21,6 +21,10 @@ symbols: layout
 wiring: $(VENV)/done
 	signoff extract signoff/gc_qmeter.toml
 	$(VENV)/bin/python -m gallerycells.wiring build/extracted/*.spice
+
+# Check that every device of the last build lies inside a closed tap ring
+rings: $(VENV)/done
+	$(VENV)/bin/python -m gallerycells.ringcheck build/gds/*.gds
 
 # Sweep both thick-oxide devices in ngspice into build/tables
 tables:
