@@ -18,13 +18,13 @@ LAYERS = {
     "psdm": (94, 20),
 }
 
-# Tap implant of each ring kind
+# Tap implant per ring
 RING_IMPLANTS = {"P-tap": "psdm", "N-tap": "nsdm"}
 
-# Ring kind that each device kind needs
+# Ring each device needs
 DEVICE_RINGS = {"NMOS gate": "P-tap", "PMOS gate": "N-tap", "MiM capacitor": "P-tap"}
 
-# Device counts of the summary line; gates across the N-well edge appear only when found
+# Summary line labels
 SUMMARY_LABELS = {"NMOS gate": "NMOS", "PMOS gate": "PMOS", "MiM capacitor": "MiM",
                   "gate": "across N-well"}
 
@@ -56,8 +56,10 @@ class Report:
         kinds = ", ".join(f"{label} {counts[kind]}" for kind, label in SUMMARY_LABELS.items()
                           if counts[kind] or kind != "gate")
         rings = ", ".join(f"{kind} {self.rings[kind]}" for kind in RING_IMPLANTS)
-        verdict = f"FAILED ({len(self.failures)} not enclosed)" if self.failures else "pass"
-        return (f"{os.path.basename(self.path)}: {len(self.devices)} devices ({kinds}), "
+        verdict = f"FAILED ({len(self.failures)} failing)" if self.failures else "pass"
+        count = len(self.devices)
+        noun = "device" if count == 1 else "devices"
+        return (f"{os.path.basename(self.path)}: {count} {noun} ({kinds}), "
                 f"closed rings ({rings}): {verdict}")
 
 
@@ -126,7 +128,7 @@ def place(polygon, dbu):
 
 
 def devices(layout, top):
-    """Every gate and MiM capacitor of the layout, sorted by the N-well."""
+    """Every gate and MiM capacitor of the layout, gates told apart by the N-well."""
     nwell = flat(layout, top, "nwell")
     found = []
     for gate in pieces(flat(layout, top, "poly") & flat(layout, top, "diff")):
@@ -149,12 +151,12 @@ def check(path):
     if not found:
         raise RingError(f"{path}: no transistor and no MiM capacitor to check")
 
-    # Find the openings of each ring kind
+    # Find the ring openings
     tap = flat(layout, top, "tap")
     openings = {kind: holes(tap & flat(layout, top, implant))
                 for kind, implant in RING_IMPLANTS.items()}
 
-    # Hold each device to its ring kind
+    # Check every device
     failures = []
     for device in found:
         where = place(device.polygon, layout.dbu)
