@@ -23,10 +23,11 @@ make signoff    # build every cell and the device tables into build/ and run the
 make test       # run the tests
 make sizing     # print every budget of the plan and check the first sizes
 make wiring     # extract the last build and print the wiring capacitance of each port
+make rings      # check that each device of the last build lies inside a closed tap ring
 ```
 
 Each creates a Python venv in `.venv` on first use and installs the package
-into it with numpy, sympy and pytest from PyPI.
+into it with KLayout, numpy, sympy and pytest from PyPI.
 
 The project needs these tools on PATH, and `PDK_ROOT` pointing at a folder
 that holds `sky130A`:
@@ -179,6 +180,46 @@ and may not be narrower (a 0.17 um contact with 0.12 um of tap on each side,
 licon.1 and licon.7). The ring carries local interconnect and metal1 all
 round.
 
+## Ring check
+
+Extraction cannot see a missing guard ring, so the ring check looks for it in
+the layout. It reads a GDS file with KLayout, flattens the top cell and finds
+each transistor gate (poly over diff) and each MiM capacitor (a capm shape).
+Each device must lie wholly inside a closed tap ring of its kind:
+
+| device | found as | ring |
+| --- | --- | --- |
+| NMOS | gate outside the N-well | P-tap (tap with psdm) |
+| PMOS | gate inside the N-well | N-tap (tap with nsdm) |
+| MiM capacitor | capm shape | P-tap |
+
+A ring is closed when its merged tap shapes form a polygon with a hole, and
+the device must lie inside that hole. A device may touch the inner edge of the
+ring but may not cross it. A ring with a gap of one 0.005 um grid step has no
+hole, and neither has a ring whose sides meet only at their corners. All the
+devices that such a ring was meant to hold fail.
+
+To check the last build, run `make rings`, or name the files yourself:
+
+```
+python -m gallerycells.ringcheck build/gds/*.gds
+```
+
+The command prints one line per file with the devices of each kind, the
+closed rings of each kind and the verdict, and then each failure on stderr.
+A failure names the file and the centre of the device in um:
+
+```
+gc_ota_pair.gds: 30 devices (NMOS 0, PMOS 30, MiM 0), closed rings (P-tap 0, N-tap 1): pass
+ringcheck: FAILED build/gds/gc_clock_pair.gds: NMOS gate at (0.79, 1) is not inside a closed P-tap ring
+```
+
+It exits with 1 when any file fails. A file is refused, and counts as failed,
+when it is missing, when it is not a readable binary GDS, when it has no top
+cell or more than one, or when it holds no transistor and no MiM capacitor. A
+gate that lies partly in N-well also fails. Note that the check looks only at
+the shape of the rings. Their width, contacts and net are left to DRC and LVS.
+
 ## Sizing
 
 `gallerycells.sizing` recomputes every budget of the plan, from the
@@ -213,7 +254,7 @@ allows, and DRC must catch it. `dummy_width`
 and LVS must catch it.
 
 `.ci/run` installs what it uses, checks that the tools are present, builds
-the cells, runs `make wiring`, builds the device tables, runs `make test`, `make sizing` and
+the cells, runs `make wiring` and `make rings`, builds the device tables, runs `make test`, `make sizing` and
 `signoff run` whole, and prints the open items and the wall time of each
 step. The step times are kept in
 `doc/ci_budget.rst`, and the findings of the design review of the plan with
