@@ -144,7 +144,7 @@ def test_sizing_row_is_not_built(tmp_path):
 
 
 def test_planned_primitive_is_not_built(tmp_path):
-    entry = '[s]\nprimitive = "Switch"\nkind = "n"\nw = 2.0\nl = 0.5\n'
+    entry = '[s]\nprimitive = "MimArray"\nw = 10.0\nl = 10.0\n'
     assert instances(table(tmp_path, entry)) == []
     with pytest.raises(ValueError, match="not written yet"):
         instances(table(tmp_path, entry + 'cell = "c"\n'))

@@ -11,12 +11,13 @@ from concurrent.futures import ProcessPoolExecutor
 from gallerycells.diffpair import DiffPair
 from gallerycells.kit import kit as find_kit
 from gallerycells.mirror import CascodeMirror
+from gallerycells.switch import Switch
 from gallerycells import magic
 
-PRIMITIVES = {"DiffPair": DiffPair, "CascodeMirror": CascodeMirror}
+PRIMITIVES = {"DiffPair": DiffPair, "CascodeMirror": CascodeMirror, "Switch": Switch}
 
 # Primitives of the plan that are not written yet: a table may size them but not build them
-PLANNED = ("MimArray", "Switch")
+PLANNED = ("MimArray",)
 GENERATOR = "python -m gallerycells.build"
 
 

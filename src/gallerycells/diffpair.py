@@ -102,10 +102,7 @@ class DiffPair(rows.Transistors):
         dummies = [pad for role, unit in placed if role == "D" for pad in unit.top_pads]
         rows.tie_to_side(script, dummies, ring.metal()[1])
 
-        # label the ports in subcircuit order
-        script.comment("ports")
-        for net in self.ports:
-            script.port(net, *labels[net])
+        script.label_ports(self.ports, labels)
         return script
 
     def netlist(self, cell, generator):

@@ -222,9 +222,7 @@ class CascodeMirror(rows.Transistors):
             column = next(columns)
             pad = max(pads, key=lambda box: box.x1)
             y = strip_box.cy
-            start = tracks.via(pad.cx, y)
-            script.paint("metal1", start.grown(tracks.end, 0))
-            script.paint("via1", start)
+            start = tracks.lift(script, pad, y)
             script.paint("metal2", Rect(start.x0 - tracks.end, start.y0,
                                         column + STRAP // 2 + tracks.land // 2 + tracks.end,
                                         start.y1))
@@ -263,10 +261,7 @@ class CascodeMirror(rows.Transistors):
         rows.tie_to_side(script, [pad for branch, unit in cascode if branch is None
                                   for pad in unit.top_pads], ring.metal()[1])
 
-        # label the ports in subcircuit order
-        script.comment("ports")
-        for net in self.ports:
-            script.port(net, *labels[net])
+        script.label_ports(self.ports, labels)
         return script
 
     def netlist(self, cell, generator):

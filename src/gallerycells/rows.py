@@ -56,19 +56,22 @@ class Transistors:
                 refuse(name, getattr(self, name), rule, f"um is below {rule.value} um")
 
 
-def place(script, model, units, devices, gap, base=0, names=None, probes=None):
+def place(script, model, units, devices, gap, base=0, names=None, probes=None, left=0,
+          top=False):
     """Place (role, parameters) units left to right, diffusions gap apart, on one baseline.
 
     devices holds the Device that the probe read back for each parameter
     dictionary of probes (by default the distinct ones of units, in the order
-    of first use). Returns [(role, Device)].
+    of first use). The first diffusion starts at x = left. The diffusions'
+    bottoms sit on base, or their tops if top is set. Returns [(role, Device)].
     """
     probes = probes or distinct(units)
     placed = []
-    cursor = 0
+    cursor = left
     for index, (role, parameters) in enumerate(units):
         device = devices[probes.index(parameters)]
-        x, y = cursor - device.diff.x0, base - device.diff.y0
+        x = cursor - device.diff.x0
+        y = base - (device.diff.y1 if top else device.diff.y0)
         name = names[index] if names else f"{role}{index}"
         script.gencell(model, name, x, y, parameters)
         unit = device.moved(x, y)
@@ -117,6 +120,17 @@ class Tracks:
 
         # Repeat the stripe's metal1 in the top cell, where Magic checks the via end rule
         script.paint("metal1", via.grown(0, self.end))
+        script.paint("via1", via)
+        return via
+
+    def lift(self, script, pad, y):
+        """Lift a metal1 gate strip at height y onto metal2 with a via over a pad.
+
+        The strip is thinner than a via1 landing, so the metal1 is widened
+        around the via, which the pads' clearance to the stripes allows.
+        """
+        via = self.via(pad.cx, y)
+        script.paint("metal1", via.grown(self.end, 0))
         script.paint("via1", via)
         return via
 

@@ -42,6 +42,12 @@ class Script:
         self.lines.append(f"label {name} c {layer}")
         self.lines.append(f"port make {len(self.ports)}")
 
+    def label_ports(self, ports, labels):
+        """Label each port on its (layer, box) of labels, in subcircuit order."""
+        self.comment("ports")
+        for name in ports:
+            self.port(name, *labels[name])
+
     def text(self, done_marker):
         head = [
             f"# {self.cell}",
