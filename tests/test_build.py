@@ -8,18 +8,15 @@ import subprocess
 import pytest
 
 from gallerycells import DiffPair, SizeError
-from gallerycells.build import TABLES, build, instances
+from gallerycells.build import TABLES, instances
 from gallerycells.magic import read_mag
 
 PAIR = DiffPair(kind="n", w=1.5, l=0.5, fingers=2)
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("build")
-    print("building test_pair with Magic")
-    build("test_pair", PAIR, str(out))
-    return out
+def built(build_cell):
+    return build_cell("test_pair", PAIR)
 
 
 def test_views_are_written(built):
@@ -101,7 +98,7 @@ def test_symbol_netlists_in_subcircuit_order(built, tmp_path):
 def test_block_tables_name_each_cell_once():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     cells = [cell for cell, _ in instances(tuple(os.path.join(root, table) for table in TABLES))]
-    assert {"gc_ota_pair", "gc_clock_pair"} <= set(cells)
+    assert {"gc_ota_pair", "gc_clock_pair", "gc_hold_cap"} <= set(cells)
 
 
 def table(tmp_path, text):

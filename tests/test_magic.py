@@ -2,7 +2,7 @@
 
 import pytest
 
-from gallerycells.magic import MagicError, read_device, read_mag
+from gallerycells.magic import MagicError, read_capacitor, read_device, read_mag
 
 
 def test_missing_layout_fails(tmp_path):
@@ -35,3 +35,17 @@ def test_probe_without_device_fails(tmp_path):
     (tmp_path / "probe0.mag").write_text("magic\ntech sky130A\n<< end >>\n")
     with pytest.raises(MagicError, match="expected one placed device"):
         read_device(tmp_path, "probe0")
+
+
+def test_capacitor_probe_without_device_fails(tmp_path):
+    (tmp_path / "probe0.mag").write_text("magic\ntech sky130A\n<< end >>\n")
+    with pytest.raises(MagicError, match="expected one placed device"):
+        read_capacitor(tmp_path, "probe0")
+
+
+def test_capacitor_probe_without_cap_fails(tmp_path):
+    (tmp_path / "probe0.mag").write_text(
+        "magic\ntech sky130A\nuse unit device\ntransform 1 0 0 0 1 0\n<< end >>\n")
+    (tmp_path / "unit.mag").write_text("magic\ntech sky130A\n<< metal3 >>\nrect 0 0 10 10\n<< end >>\n")
+    with pytest.raises(MagicError, match="found 0 MiM caps"):
+        read_capacitor(tmp_path, "probe0")

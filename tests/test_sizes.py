@@ -18,11 +18,8 @@ def pair(**change):
     ("spacing", 0.3, 0.29, "diff/tap.15a"),
     ("clearance", 0.37, 0.36, "diff/tap.15b"),
 ])
-def test_pair_limit(name, legal, illegal, says):
-    print(f"pair {name}: {legal} legal, {illegal} refused")
-    pair(**{name: legal})
-    with pytest.raises(SizeError, match=f"{name} = {illegal}.*{says.replace('.', '[.]')}"):
-        pair(**{name: illegal})
+def test_pair_limit(limit, name, legal, illegal, says):
+    limit(pair, name, legal, illegal, says)
 
 
 def test_pair_width_below_kit_minimum_names_the_kit_rule():

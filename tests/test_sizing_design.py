@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from gallerycells.kit import SizeError
+from gallerycells.mimarray import MimArray
 from gallerycells.sizing import design as d
 from gallerycells.sizing.budgets import BudgetError
 
@@ -18,13 +19,28 @@ def design():
     return d.Design()
 
 
-@pytest.mark.parametrize("block, groups", [("gc_ota", d.OTA), ("gc_peak_compare", d.RECTIFIER)])
-def test_instance_tables_hold_the_computed_sizes(block, groups):
+def instance_table(block):
     with open(ROOT / "blocks" / block / "instances.toml", "rb") as handle:
         table = tomllib.load(handle)
     for entry in table.values():
         entry.pop("cell", None)
-    assert table == d.instance_rows(groups)
+    return table
+
+
+@pytest.mark.parametrize("block, groups", [("gc_ota", d.OTA), ("gc_peak_compare", d.RECTIFIER)])
+def test_instance_tables_hold_the_computed_sizes(block, groups):
+    table = instance_table(block)
+    sized = {name: entry for name, entry in table.items() if entry["primitive"] != "MimArray"}
+    assert sized == d.instance_rows(groups)
+
+
+def test_hold_capacitor_row_gives_the_planned_capacitance():
+    rows = [entry for entry in instance_table("gc_peak_compare").values()
+            if entry.pop("primitive") == "MimArray"]
+    assert len(rows) == 1
+    farads = MimArray(**rows[0]).capacitance * 1e-15
+    print(f"hold row {rows[0]}: {farads * 1e12:.4f} pF against {d.C_HOLD * 1e12:g} pF planned")
+    assert farads == pytest.approx(d.C_HOLD, rel=0.02)
 
 
 def test_every_check_is_met(design):

@@ -11,11 +11,12 @@ from concurrent.futures import ProcessPoolExecutor
 from gallerycells.diffpair import DiffPair
 from gallerycells.kit import kit as find_kit
 from gallerycells import magic
+from gallerycells.mimarray import MimArray
 
-PRIMITIVES = {"DiffPair": DiffPair}
+PRIMITIVES = {"DiffPair": DiffPair, "MimArray": MimArray}
 
 # Primitives of the plan that are not written yet: a table may size them but not build them
-PLANNED = ("CascodeMirror", "MimArray", "Switch")
+PLANNED = ("CascodeMirror", "Switch")
 GENERATOR = "python -m gallerycells.build"
 
 
@@ -66,7 +67,7 @@ def probe(primitive, folder, magicrc):
     with open(script, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     magic.run(script, folder, magicrc)
-    return [magic.read_device(folder, f"probe{index}") for index in range(len(probes))]
+    return [primitive.read_probe(folder, f"probe{index}") for index in range(len(probes))]
 
 
 def build(cell, primitive, out):

@@ -4,7 +4,8 @@ from dataclasses import dataclass
 
 from gallerycells.geometry import Rect, bound, um
 from gallerycells.guardring import GuardRing
-from gallerycells.kit import SizeError, check_size, kit as find_kit
+from gallerycells.kit import SizeError, check_size, kit as find_kit, refuse
+from gallerycells.magic import read_device
 from gallerycells.views import Mos, Script, subcircuit, symbol
 
 PATTERN = "DABBAD"
@@ -31,32 +32,29 @@ class DiffPair:
     def __post_init__(self):
         rules = find_kit(self.kit)
 
-        def refuse(name, value, rule, text):
-            raise SizeError(f"DiffPair: {name} = {value} {text} (kit rule {rule.name}, {rule.about})")
-
         if self.kind not in ("n", "p"):
             raise SizeError(f"DiffPair: kind {self.kind!r} must be 'n' or 'p'")
         for name in ("w", "l", "spacing", "clearance"):
             check_size("DiffPair", name, getattr(self, name), rules)
         length = rules.rule("gate_length")
         if self.l < length.value:
-            refuse("l", self.l, length, f"um is below {length.value} um")
+            refuse("DiffPair", "l", self.l, length, f"um is below {length.value} um")
         width = rules.rule("gate_width")
         if self.w < width.value:
-            refuse("w", self.w, width, f"um is below {width.value} um")
+            refuse("DiffPair", "w", self.w, width, f"um is below {width.value} um")
         land = rules.rule("via1_land")
         if self.w < self.least_width:
-            refuse("w", self.w, land, f"um is below {self.least_width} um, the finger height "
-                   f"that three via1 tracks need at the metal2 pitch")
+            refuse("DiffPair", "w", self.w, land, f"um is below {self.least_width} um, the "
+                   f"finger height that three via1 tracks need at the metal2 pitch")
         if not isinstance(self.fingers, int) or self.fingers < 2 or self.fingers % 2:
             raise SizeError(f"DiffPair: fingers = {self.fingers!r} must be an even count of at "
                             f"least 2, because each side is split into two units")
         space = rules.rule("diff_space")
         if self.spacing < space.value:
-            refuse("spacing", self.spacing, space, f"um is below {space.value} um")
+            refuse("DiffPair", "spacing", self.spacing, space, f"um is below {space.value} um")
         tap = rules.rule("diff_tap_space")
         if self.clearance < tap.value:
-            refuse("clearance", self.clearance, tap, f"um is below {tap.value} um")
+            refuse("DiffPair", "clearance", self.clearance, tap, f"um is below {tap.value} um")
 
     @property
     def least_width(self):
@@ -210,3 +208,6 @@ class DiffPair:
 
     def symbol(self, generator):
         return symbol(self.ports, self.inputs, generator)
+
+    def read_probe(self, folder, probe):
+        return read_device(folder, probe)

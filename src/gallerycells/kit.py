@@ -25,6 +25,7 @@ class Kit:
     pdk: str
     nfet: str
     pfet: str
+    mim: str
     rules: dict = field(default_factory=dict)
 
     def rule(self, key):
@@ -61,6 +62,11 @@ def check_size(owner, name, value, rules):
                         f"(kit rule {grid.name}, {grid.about})")
 
 
+def refuse(owner, name, value, rule, text):
+    """Refuse a size with an error that names the parameter, the limit and the kit rule."""
+    raise SizeError(f"{owner}: {name} = {value} {text} (kit rule {rule.name}, {rule.about})")
+
+
 def _rules(*rows):
     return {key: Rule(name, value, about) for key, name, value, about in rows}
 
@@ -71,6 +77,7 @@ SKY130 = Kit(
     pdk="sky130A",
     nfet="sky130_fd_pr__nfet_g5v0d10v5",
     pfet="sky130_fd_pr__pfet_g5v0d10v5",
+    mim="sky130_fd_pr__cap_mim_m3_1",
     rules=_rules(
         ("grid", "x.1b", 0.005, "manufacturing grid"),
         ("gate_length", "poly.13", 0.50, "least gate length of a 5 V transistor"),
@@ -88,6 +95,33 @@ SKY130 = Kit(
         ("met2_space", "m2.2", 0.14, "least metal2 spacing"),
         ("via1_land", "via.1a, via.4a", 0.26, "via1 cut with its metal1 and metal2 enclosure"),
         ("via1_end", "via.5a", 0.085, "metal1 end enclosure of via1"),
+
+        # via stacks, from the via, via2, via3 and metal sections of sky130A_mr.drc
+        ("via1_cut", "via.1a", 0.15, "width of a via1 cut"),
+        ("via2_cut", "via2.1a", 0.20, "width of a via2 cut"),
+        ("via2_land", "via2.1a, via2.4", 0.28, "via2 cut with its metal2 enclosure"),
+        ("via2_end", "via2.5", 0.085, "metal enclosure of via2 on two adjacent edges"),
+        ("via3_cut", "via3.1", 0.20, "width of a via3 cut"),
+        ("via3_land", "via3.1, via3.4", 0.32, "via3 cut with its metal3 enclosure"),
+        ("via3_end", "via3.5", 0.09, "metal3 enclosure of via3 on two adjacent edges"),
+        ("met1_area", "m1.6", 0.083, "least metal1 area in um2"),
+        ("met2_area", "m2.6", 0.0676, "least metal2 area in um2"),
+        ("met3_area", "m3.6", 0.24, "least metal3 area in um2"),
+        ("met4_area", "m4.4a", 0.24, "least metal4 area in um2"),
+        ("met4_space", "m4.5ab", 0.40, "least spacing of metal4 wider than 3 um"),
+        ("met4_width", "m4.1", 0.30, "least metal4 width"),
+
+        # MiM capacitor, from the capm section of sky130A_mr.drc and the MiM cap
+        # section of the drc style in sky130A.tech
+        ("capm_plate_space", "capm.2b", 1.20, "least spacing of MiM bottom plates on metal3"),
+        ("capm_metal3_space", "capm.11", 1.34, "least spacing of a MiM cap to unrelated metal3 "
+                                              "in Magic's full rules"),
+
+        # MiM unit limits and capacitance, from sky130_fd_pr__cap_mim_m3_1_defaults in sky130A.tcl
+        ("mim_least", "wmin, lmin", 2.00, "least side of a MiM unit in the kit generator"),
+        ("mim_most", "wmax, lmax", 30.0, "largest side of a MiM unit in the kit generator"),
+        ("mim_area_cap", "carea", 2.00, "MiM capacitance in fF/um2 of plate area"),
+        ("mim_edge_cap", "cperi", 0.19, "MiM capacitance in fF/um of plate perimeter"),
     ),
 )
 

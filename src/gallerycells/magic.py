@@ -126,3 +126,59 @@ def read_device(folder, probe):
         top_pads=tuple(pad for pad in pads if pad.y0 >= diff.y1),
         bottom_pads=tuple(pad for pad in pads if pad.y1 <= diff.y0),
     )
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    """Where the kit generator put a MiM unit's plates, placed at the origin.
+
+    plate is the bottom plate on metal3, cap the MiM layer, top the metal4 of
+    the top plate over the cap contact, and contact the metal4 that the
+    generator lands on the bottom plate beside the cap.
+    """
+
+    bbox: Rect
+    plate: Rect
+    cap: Rect
+    top: Rect
+    contact: Rect
+
+    def moved(self, dx, dy):
+        return Capacitor(*(rect.moved(dx, dy) for rect in
+                           (self.bbox, self.plate, self.cap, self.top, self.contact)))
+
+
+def placed_paint(folder, probe):
+    """The paint of the one device in a probe cell, by layer, moved to where the probe put it."""
+    _, uses = read_mag(os.path.join(folder, f"{probe}.mag"))
+    placed = [use for use in uses if "transform" in use]
+    if len(uses) != 1 or len(placed) != 1:
+        raise MagicError(f"probe {probe}: expected one placed device, found {uses}")
+    a, b, dx, d, e, dy = placed[0]["transform"]
+    if (a, b, d, e) != (1, 0, 0, 1):
+        raise MagicError(f"probe {probe}: device is rotated or mirrored")
+    layers, _ = read_mag(os.path.join(folder, f"{placed[0]['cell']}.mag"))
+    return {name: [rect.moved(dx, dy) for rect in rects] for name, rects in layers.items()}
+
+
+def read_capacitor(folder, probe):
+    """Read the generated MiM unit that the probe cell holds at the origin."""
+    layers = placed_paint(folder, probe)
+
+    def layer(*names):
+        return [rect for name in names for rect in layers.get(name, [])]
+
+    caps = groups(layer("mimcap", "mimcapcontact"))
+    if len(caps) != 1:
+        raise MagicError(f"probe {probe}: found {len(caps)} MiM caps, expected one")
+    metal4 = groups(layer("metal4", "mimcapcontact", "via3"))
+    cut = layer("mimcapcontact")
+    tops = [box for box in metal4 if any(box.touches(rect) for rect in cut)]
+    contacts = [box for box in metal4 if box not in tops and
+                any(box.touches(rect) for rect in layer("via3"))]
+    if len(tops) != 1 or len(contacts) != 1:
+        raise MagicError(f"probe {probe}: found {len(tops)} top plates and {len(contacts)} "
+                         f"bottom plate contacts on metal4, expected one of each")
+    plate = bound(layer("metal3", "via3", "mimcap", "mimcapcontact"))
+    paint = [rect for name, rects in layers.items() if name not in NOT_PAINT for rect in rects]
+    return Capacitor(bbox=bound(paint), plate=plate, cap=caps[0], top=tops[0], contact=contacts[0])
