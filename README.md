@@ -4,15 +4,15 @@ gallerycells is a Python 3.11 library of SKY130 layout primitives for
 thick-oxide (5 V) analog design. Each primitive is a class whose parameters are
 device sizes and counts. For one set of parameters it writes three views of a
 named cell: a Magic Tcl script that places the kit's own generated devices
-(`magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5` and
-`pfet_g5v0d10v5`) and wires and labels them, a SPICE subcircuit with flat
+(`magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5`, `pfet_g5v0d10v5` and
+`cap_mim_m3_1`) and wires and labels them, a SPICE subcircuit with flat
 devices (dummies included), and an xschem symbol whose pins follow the
 subcircuit. The library is proved by one block built only from these
 primitives, an on-chip quality-factor meter for MEMS resonators (gc_qmeter),
 signed off after layout and extraction.
 
-Two primitives exist today, DiffPair and GuardRing, and two cells are built
-from them. The rest of the Q-meter is listed as open in `signoff/pending`.
+Three primitives exist today, DiffPair, MimArray and GuardRing, and three
+cells are built from them. The rest of the Q-meter is listed as open in `signoff/pending`.
 
 ## Set-up
 
@@ -50,10 +50,11 @@ The cells are declared in the instance tables of the blocks that use them
 (`blocks/NAME/instances.toml`) and in `cells/*.toml`. `make` reads every
 table and builds each instance that names a cell.
 
-| cell | block | primitive | type | finger W/L (um) | fingers per side | body |
+| cell | block | primitive | type | finger or unit W/L (um) | fingers or units per side | body |
 | --- | --- | --- | --- | --- | --- | --- |
 | gc_ota_pair | gc_ota (input pair) | DiffPair | PMOS | 5 / 1 | 14 | VDD (N-well ring) |
 | gc_clock_pair | gc_clock_comparator (input pair) | DiffPair | NMOS | 2 / 1 | 2 | VSS (P-tap ring) |
+| gc_hold_cap | gc_peak_compare (hold capacitor, 2 pF) | MimArray | MiM | 10.35 / 10.35 | 3 | VSS (P-tap ring) |
 
 The size of gc_ota_pair comes from the sizing code (see below). The size of
 gc_clock_pair is still a first estimate, because the clock comparator is not
@@ -170,6 +171,81 @@ SizeError: DiffPair: l = 0.45 um is below 0.5 um (kit rule poly.13, least gate l
 
 A kit other than sky130 is refused with a `KitError`.
 
+## MimArray
+
+A MimArray is a square array of MiM capacitor units
+(`sky130_fd_pr__cap_mim_m3_1`) of one size, each drawn by the kit generator
+with nx and ny of 1. The active units sit inside one ring of dummy units of
+the same size, so `units` = 3 gives 3 x 3 active units in a 5 x 5 array. The
+array sits inside a P-tap ring (VSS).
+
+| parameter | meaning | legal values |
+| --- | --- | --- |
+| `w`, `l` | plate width and length of one unit, um | 2 to 30 (the generator's wmin, lmin, wmax and lmax) |
+| `units` | active units on a side | a whole count of at least 1 |
+| `spacing` | gap between the bottom plates of neighbouring units, um | at least 1.2 (capm.2b), default 1.2 |
+| `kit` | process kit | `"sky130"` |
+
+W, L and spacing must lie on a 0.01 um grid, for the same reason as in
+DiffPair. The capacitance between TOP and BOT is units^2 x (2.00 fF/um^2 x
+W L + 0.19 fF/um x 2 (W + L)), with the area and perimeter figures of the
+kit generator (carea and cperi). `MimArray.capacitance` returns it in fF.
+
+| port | layer | connects |
+| --- | --- | --- |
+| TOP | metal4 | top plates of the active units |
+| BOT | metal3 | bottom plates of every unit, dummies included |
+| VSS | metal1 | the guard ring and the top plates of the dummies |
+
+The gaps between the bottom plates are filled with metal3, which joins every
+bottom plate into one sheet. A metal4 strap runs over each column of top
+plates. In the active columns the strap joins the active units, and a metal4
+bus in each gap between two active rows joins the columns. The bus passes
+between the generator's bottom-plate contacts (metal4 on via3 beside each
+unit) at the 0.4 um spacing of wide metal4 (m4.5ab). The dummies' straps run
+out to the ring, where a via stack (`gallerycells.vias.stack`) takes each of
+them down to the ring's metal1. The ring is held far enough from the array
+that the metal3 of these stacks stays 1.34 um from every MiM cap (capm.11 in
+Magic's full rules, which is stricter than the KLayout deck).
+
+Each dummy has its top plate on VSS and its bottom plate on BOT. Its plates
+are on different nets, so LVS keeps every dummy and compares its size with the
+subcircuit. A dummy with both plates on one net would be dropped by LVS and
+never checked. The block that uses the array joins BOT to VSS. The
+subcircuit lists the top plate first, as signoff's LVS requires, with one line
+per unit:
+
+```
+XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=10.35 L=10.35
+XCD1 VSS BOT sky130_fd_pr__cap_mim_m3_1 W=10.35 L=10.35
+```
+
+Note a limit of the LVS check. netgen merges the units that share both nets
+and compares their summed plate area within 1 %. One unit of N in parallel is
+caught only when its area is more than about N % off, which is 9 % for an
+active unit of gc_hold_cap and 16 % for a dummy.
+
+### Capacitance of gc_hold_cap
+
+| figure | TOP to BOT (fF) |
+| --- | --- |
+| formula above | 1999.0 |
+| ngspice, the subcircuit with the kit models (tt) | 1984.5 |
+| ngspice, the netlist of `signoff extract` | 2094.9 |
+
+The kit model uses 2.00 fF/um^2 over (W + 0.15 um) x (L + 0.15 um) and no
+perimeter term, so it lies 0.7 % below the formula. `tests/test_mimarray.py`
+holds the two within 2 %. The extracted figure comes from `python -m
+gallerycells.wiring build/extracted/gc_hold_cap.spice --measure TOP --bias
+TOP=0,BOT=0,VSS=0`, which gives 2097.6 fF on TOP, less the 2.7 fF from TOP to
+VSS. It is the model's 1984.5 fF plus 110.4 fF of wiring capacitance from TOP
+to BOT. Of that, about 91 fF is
+Magic's overlap of the generator's own metal4 top plate with the metal3
+bottom plate under it (10.1 fF for one unit extracted alone). The MiM plate
+between them is not counted as a shield, because the tech file orders its
+plane after metal5, so read the extracted figure as an upper bound. The cell
+covers 4315.5 um^2.
+
 ## GuardRing
 
 GuardRing draws a closed ring whose inner edge lies on a given box: a P-tap ring
@@ -193,7 +269,7 @@ copied into the instance tables, and a test holds the tables to the code.
 made it.
 
 Rows of the instance tables may name a primitive of the plan that is not
-written yet (CascodeMirror, MimArray, Switch). Such a row carries sizes only,
+written yet (CascodeMirror, Switch). Such a row carries sizes only,
 and the build refuses it if it names a cell.
 
 ## Verification
