@@ -35,8 +35,9 @@ def test_instance_tables_hold_the_computed_sizes(block, groups):
 
 
 def test_hold_capacitor_row_gives_the_planned_capacitance():
-    rows = [entry for entry in instance_table("gc_peak_compare").values()
-            if entry.pop("primitive") == "MimArray"]
+    rows = [{key: value for key, value in entry.items() if key != "primitive"}
+            for entry in instance_table("gc_peak_compare").values()
+            if entry["primitive"] == "MimArray"]
     assert len(rows) == 1
     farads = MimArray(**rows[0]).capacitance * 1e-15
     print(f"hold row {rows[0]}: {farads * 1e12:.4f} pF against {d.C_HOLD * 1e12:g} pF planned")
