@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from gallerycells.kit import SizeError
+from gallerycells.mimarray import MimArray
 from gallerycells.sizing import design as d
 from gallerycells.sizing.budgets import BudgetError
 
@@ -18,12 +19,15 @@ def design():
     return d.Design()
 
 
+def instance_table(block):
+    with open(ROOT / "blocks" / block / "instances.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
 @pytest.mark.parametrize("block, groups", [("gc_ota", d.OTA), ("gc_peak_compare", d.RECTIFIER)])
 def test_instance_tables_hold_the_computed_sizes(block, groups):
-    with open(ROOT / "blocks" / block / "instances.toml", "rb") as handle:
-        table = tomllib.load(handle)
     sized = {}
-    for name, entry in table.items():
+    for name, entry in instance_table(block).items():
         if "part" in entry or entry["primitive"] == "DiffPair":
             entry.pop("cell", None)
             sized[name] = entry
@@ -35,8 +39,7 @@ def test_instance_tables_hold_the_computed_sizes(block, groups):
     ("gc_ota", "load", ("source_p", "source_p"), ("cascode_p", "cascode_p")),
 ])
 def test_mirror_cells_draw_the_sized_groups(block, cell, mirror, cascode):
-    with open(ROOT / "blocks" / block / "instances.toml", "rb") as handle:
-        entry = tomllib.load(handle)[cell]
+    entry = instance_table(block)[cell]
     groups = {group.name: group for group in d.OTA + d.RECTIFIER}
     print(f"{block} {cell}: {entry}")
     assert entry["w"] == groups[mirror[0]].w == groups[cascode[0]].w
@@ -45,6 +48,16 @@ def test_mirror_cells_draw_the_sized_groups(block, cell, mirror, cascode):
     assert entry["branches"] == [groups[name].fingers for name in mirror]
     assert entry.get("cascode_fingers", entry["branches"]) == [groups[name].fingers
                                                               for name in cascode]
+
+
+def test_hold_capacitor_row_gives_the_planned_capacitance():
+    rows = [{key: value for key, value in entry.items() if key not in ("primitive", "cell")}
+            for entry in instance_table("gc_peak_compare").values()
+            if entry["primitive"] == "MimArray"]
+    assert len(rows) == 1
+    farads = MimArray(**rows[0]).capacitance * 1e-15
+    print(f"hold row {rows[0]}: {farads * 1e12:.4f} pF against {d.C_HOLD * 1e12:g} pF planned")
+    assert farads == pytest.approx(d.C_HOLD, rel=0.02)
 
 
 def test_every_check_is_met(design):

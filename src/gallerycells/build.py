@@ -10,14 +10,13 @@ from concurrent.futures import ProcessPoolExecutor
 
 from gallerycells.diffpair import DiffPair
 from gallerycells.kit import kit as find_kit
+from gallerycells.mimarray import MimArray
 from gallerycells.mirror import CascodeMirror
 from gallerycells.switch import Switch
 from gallerycells import magic
 
-PRIMITIVES = {"DiffPair": DiffPair, "CascodeMirror": CascodeMirror, "Switch": Switch}
-
-# Primitives of the plan that are not written yet: a table may size them but not build them
-PLANNED = ("MimArray",)
+PRIMITIVES = {"DiffPair": DiffPair, "CascodeMirror": CascodeMirror, "Switch": Switch,
+              "MimArray": MimArray}
 GENERATOR = "python -m gallerycells.build"
 
 
@@ -43,11 +42,6 @@ def instances(patterns=TABLES):
                 if cell:
                     raise ValueError(f"{path}: instance {name} is a sizing row of part "
                                      f"{entry['part']} and cannot name cell {cell}")
-                continue
-            if primitive in PLANNED:
-                if cell:
-                    raise ValueError(f"{path}: instance {name} asks for cell {cell}, but "
-                                     f"{primitive} is not written yet")
                 continue
             if primitive not in PRIMITIVES:
                 raise ValueError(f"{path}: instance {name} names unknown primitive {primitive!r}")
@@ -75,7 +69,7 @@ def probe(primitive, folder, magicrc):
     with open(script, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     magic.run(script, folder, magicrc)
-    return [magic.read_device(folder, f"probe{index}") for index in range(len(probes))]
+    return [primitive.read_probe(folder, f"probe{index}") for index in range(len(probes))]
 
 
 def build(cell, primitive, out):

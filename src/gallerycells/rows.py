@@ -2,7 +2,8 @@
 
 from gallerycells.geometry import Rect, bound, um
 from gallerycells.guardring import GuardRing
-from gallerycells.kit import SizeError, check_size, kit as find_kit
+from gallerycells.kit import SizeError, check_size, kit as find_kit, refuse
+from gallerycells.magic import read_device
 
 
 class Transistors:
@@ -28,14 +29,13 @@ class Transistors:
         """Finger width that fits the tracks with via1 ends, rounded up to 0.01 um."""
         return -(-Tracks(self.kit).least_height(self.track_count) // 10) * 10 / 1000
 
+    def read_probe(self, folder, probe):
+        return read_device(folder, probe)
+
     def check_sizes(self, lengths):
         """Refuse a kind, width, gate length, spacing or clearance that the kit forbids."""
         owner = type(self).__name__
         rules = find_kit(self.kit)
-
-        def refuse(name, value, rule, text):
-            raise SizeError(f"{owner}: {name} = {value} {text} (kit rule {rule.name}, {rule.about})")
-
         if self.kind not in ("n", "p"):
             raise SizeError(f"{owner}: kind {self.kind!r} must be 'n' or 'p'")
         for name in ("w", *lengths, "spacing", "clearance"):
@@ -43,17 +43,19 @@ class Transistors:
         length = rules.rule("gate_length")
         for name in lengths:
             if getattr(self, name) < length.value:
-                refuse(name, getattr(self, name), length, f"um is below {length.value} um")
+                refuse(owner, name, getattr(self, name), length,
+                       f"um is below {length.value} um")
         width = rules.rule("gate_width")
         if self.w < width.value:
-            refuse("w", self.w, width, f"um is below {width.value} um")
+            refuse(owner, "w", self.w, width, f"um is below {width.value} um")
         if self.w < self.least_width:
-            refuse("w", self.w, rules.rule("via1_land"), f"um is below {self.least_width} um, the "
-                   f"finger height that {self.track_count} via1 tracks need at the metal2 pitch")
+            refuse(owner, "w", self.w, rules.rule("via1_land"),
+                   f"um is below {self.least_width} um, the finger height that "
+                   f"{self.track_count} via1 tracks need at the metal2 pitch")
         for name, key in (("spacing", "diff_space"), ("clearance", "diff_tap_space")):
             rule = rules.rule(key)
             if getattr(self, name) < rule.value:
-                refuse(name, getattr(self, name), rule, f"um is below {rule.value} um")
+                refuse(owner, name, getattr(self, name), rule, f"um is below {rule.value} um")
 
 
 def place(script, model, units, devices, gap, base=0, names=None, probes=None, left=0,

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from gallerycells import rows
 from gallerycells.geometry import Rect, bound, um
 from gallerycells.kit import SizeError, check_size, kit as find_kit
+from gallerycells.magic import read_device
 from gallerycells.views import Mos, Script, subcircuit, symbol
 
 KINDS = ("n", "p", "tg")
@@ -105,6 +106,9 @@ class Switch:
     def flipped(self, side):
         """A transmission gate's PMOS side has its switch gates below and its dummies on top."""
         return self.kind == "tg" and side.kind == "p"
+
+    def read_probe(self, folder, probe):
+        return read_device(folder, probe)
 
     def probes(self):
         found = []
