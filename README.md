@@ -11,12 +11,13 @@ subcircuit. The library is proved by one block built only from these
 primitives, an on-chip quality-factor meter for MEMS resonators (gc_qmeter),
 signed off after layout and extraction.
 
-Three primitives exist today, DiffPair, MimArray and GuardRing, and three
-cells are built from them. The rest of the Q-meter is listed as open in `signoff/pending`.
+Five primitives exist today (DiffPair, CascodeMirror, Switch, MimArray and
+GuardRing), and six block cells and eight size-limit cells are built from
+them. The rest of the Q-meter is listed as open in `signoff/pending`.
 
 ## Set-up
 
-On a fresh machine with the tools below, these two commands are all you need:
+On a fresh machine with the tools below, these commands are all you need:
 
 ```
 make signoff    # build every cell and the device tables into build/ and run the sign-off
@@ -56,15 +57,26 @@ table and builds each instance that names a cell.
 | gc_ota_pair | gc_ota (input pair) | DiffPair | PMOS | 5 / 1 | 14 | VDD (N-well ring) |
 | gc_clock_pair | gc_clock_comparator (input pair) | DiffPair | NMOS | 2 / 1 | 2 | VSS (P-tap ring) |
 | gc_hold_cap | gc_peak_compare (hold capacitor, 2 pF) | MimArray | MiM | 10.35 / 10.35 | 3 | VSS (P-tap ring) |
+| gc_rect_mirror | gc_peak_compare (rectifier, k = 0.2) | CascodeMirror, wide | NMOS | 2 / 1 | 5 : 1 | VSS (P-tap ring) |
+| gc_ota_load | gc_ota (output mirror) | CascodeMirror, boosted | PMOS | 5 / 1 | 14 : 14, cascodes 7 : 7 | VDD (N-well ring) |
+| gc_offset_switch | gc_peak_compare (S_in and S_ref) | Switch, tg | NMOS and PMOS | 2 / 0.5 and 4 / 0.5 | 1 | both rings |
+| gc_precharge_switch | gc_peak_compare (HOLD to VPRE) | Switch, tg | NMOS and PMOS | 2 / 0.5 and 4 / 0.5 | 2 | both rings |
 
-The size of gc_ota_pair comes from the sizing code (see below). The size of
-gc_clock_pair is still a first estimate, because the clock comparator is not
-sized yet.
+The sizes of gc_ota_pair, gc_hold_cap and the two mirrors come from the sizing
+code (see below), and a test holds each mirror cell to the sized device groups
+that it draws. The sizes of gc_clock_pair and of the two switches are still
+first estimates, because the clock comparator and the switches are not sized
+yet (`gallerycells:part:sizing_clock` and `gallerycells:part:sizing_switches`).
+The offset switch is one cell, placed twice in the block.
 
-Four more pair cells in `cells/size_limits.toml` are built and signed off to
-show that the limits of the DiffPair parameters are clean in DRC and LVS:
-both kinds at the least legal W, L, spacing and clearance, a large NMOS pair
-(W/L = 10/4, 8 fingers per side) and a PMOS pair of uneven sizes.
+Eight more cells in `cells/` are built and signed off to show that the limits
+of the parameters are clean in DRC and LVS. `cells/size_limits.toml` holds
+four pairs: both kinds at the least legal W, L, spacing and clearance, a large
+NMOS pair (W/L = 10/4, 8 fingers per side) and a PMOS pair of uneven sizes.
+`cells/mirror_limits.toml` holds a standard PMOS mirror at the least legal
+sizes and an NMOS mirror of three uneven branches with uneven cascodes, and
+`cells/switch_limits.toml` an NMOS switch at the least legal sizes and a PMOS
+switch of three long fingers.
 
 Each build writes these files:
 
@@ -171,6 +183,81 @@ SizeError: DiffPair: l = 0.45 um is below 0.5 um (kit rule poly.13, least gate l
 ```
 
 A kit other than sky130 is refused with a `KitError`.
+
+## CascodeMirror
+
+A CascodeMirror is a mirror row with a cascode row stacked on it. Each row is
+a line of single-finger units of one W, the mirror row at length `l` and the
+cascode row at `cascode_l`, with a dummy at each end. The branches are
+interleaved about the centre of each row: half of each branch's fingers on
+the left, mirrored on the right, and the odd finger of a branch in the middle
+(5 : 1 gives A A A B A A). The mirror row's middle nodes run up to the
+cascode sources on vertical metal1 straps beyond the right-hand dummies, and
+the gate straps sit next to them. Both rows sit in one ring.
+
+| parameter | meaning | legal values |
+| --- | --- | --- |
+| `kind` | `"n"` or `"p"` | |
+| `w` | finger width of both rows, um | at least 1.63 for two branches, 0.8 um more for each further branch |
+| `l`, `cascode_l` | gate length of the mirror and the cascode row, um | at least 0.5 (poly.13) |
+| `branches` | fingers of each branch in the mirror row, the input first | at least two branches of at least one finger |
+| `cascode_fingers` | fingers of each branch in the cascode row | as many counts as branches, default `branches` |
+| `variant` | how the gates are tied, see below | `"standard"`, `"wide"` or `"boosted"` |
+| `spacing`, `clearance` | as in DiffPair | at least 0.30 and 0.37 |
+
+The least W comes from the cascode row, where the source and the drain of each
+branch need a metal2 track across the fingers.
+
+| variant | mirror gates | cascode gates | gate ports |
+| --- | --- | --- | --- |
+| `standard` | middle node of the input branch (XIN) | IN | none |
+| `wide` | IN | one bias pin | VC |
+| `boosted` (two branches) | IN | a pin for each branch, the input's strip above the cascode row and the output's below | VCIN, VCOUT |
+
+| port | layer | connects |
+| --- | --- | --- |
+| IN | metal2 | drain of the input cascode |
+| OUT, or OUT1, OUT2 and so on | metal2 | drain of each output cascode |
+| VC, VCIN, VCOUT | metal1 | cascode gates, as the variant gives |
+| S | metal2 | sources of the mirror row and both of its dummies |
+| VSS or VDD | metal1 | the ring, the body and the gates of all four dummies |
+
+The dummies of the mirror row have source and drain on S, and those of the
+cascode row on XIN, each with its gate on the body rail, so LVS compares their
+size as in DiffPair. The block joins S to the rail. The same limits of the LVS
+check hold here: netgen merges the two dummies of a row before it compares
+sizes within 1 %.
+
+## Switch
+
+A Switch connects A and B through an NMOS, a PMOS or a transmission gate
+(`kind` = `"n"`, `"p"` or `"tg"`). Each transistor kind is one row of
+`fingers` single-finger units with a dummy of half the width at each end, in a
+ring of its own. A dummy has source and drain on A or on B, and its gate on
+the inverse phase. When the switch opens, each dummy turns on and draws the
+channel charge of half the switch, which is what the switch releases on that
+side if its charge splits evenly between A and B. In a transmission gate the PMOS
+row sits to the right of the NMOS row, with its switch gates below and its
+dummies on top, and metal2 joins PHI and PHIB between the two rings.
+
+| parameter | meaning | legal values |
+| --- | --- | --- |
+| `kind` | `"n"`, `"p"` or `"tg"` | |
+| `w` | finger width, um (the NMOS width of a transmission gate) | half of it at least 0.83 and on the 0.01 um grid |
+| `p_w` | PMOS finger width of a transmission gate, um | as `w`; only for `"tg"` |
+| `l` | gate length, um | at least 0.5 (poly.13) |
+| `fingers` | switch fingers of each kind | at least 1 |
+| `spacing`, `clearance` | as in DiffPair | at least 0.30 and 0.37 |
+
+| port | layer | connects |
+| --- | --- | --- |
+| A, B | metal2 | the two ends of the switch and the dummy on each end |
+| PHI | metal1 | NMOS switch gates and PMOS dummy gates |
+| PHIB | metal1 | PMOS switch gates and NMOS dummy gates |
+| VDD, VSS | metal1 | the rings, one port for each kind that the switch holds |
+
+A transmission gate conducts while PHI is high. The dummies are never all on
+one net, so LVS compares every dummy of a switch one by one.
 
 ## MimArray
 
@@ -323,11 +410,16 @@ device tables in `tables/` to the ones that `make tables` just swept. After a
 change to a primitive, run `make symbols`, and after a change to the sweep,
 run `make device-tables`, then commit the result.
 
-Two planted faults are run on every build. `pair_spacing`
-(`tests/faults/pair_spacing.patch`) moves the pair's units closer than the kit
-allows, and DRC must catch it. `dummy_width`
-(`tests/faults/dummy_width.patch`) draws the left dummy of every pair at 0.9 W,
-and LVS must catch it.
+Five planted faults are run on every build, each a patch in `tests/faults/`
+that a copy of the project takes before it is built again:
+
+| fault | what the patch does | caught by |
+| --- | --- | --- |
+| `pair_spacing` | places the units of every row a quarter of the drawn spacing apart | DRC |
+| `dummy_width` | draws the left dummy of every pair at 0.9 W | LVS |
+| `mirror_dummy_width` | draws the left dummy of both rows of every mirror at 0.9 W | LVS |
+| `switch_dummy_width` | draws the A-side dummy of every switch at 0.9 of its half width | LVS |
+| `ring_deleted` | leaves out the guard ring of gc_clock_pair | the ring check (`make rings`) |
 
 `.ci/run` installs what it uses, checks that the tools are present, builds
 the cells, runs `make wiring` and `make rings`, builds the device tables, runs `make test`, `make sizing` and
@@ -340,7 +432,7 @@ the test or run that covers each are in `doc/design_review.rst`.
 
 | path | contents |
 | --- | --- |
-| `src/gallerycells/` | primitives, the cell builder and the Magic reader |
+| `src/gallerycells/` | primitives, the shared rows, tracks and via stacks, the cell builder, the Magic reader, the wiring sums and the ring check |
 | `src/gallerycells/sizing/` | budgets, device tables and first sizes |
 | `tables/` | device tables of nfet_g5v0d10v5 and pfet_g5v0d10v5, generated by `make tables` |
 | `blocks/NAME/instances.toml` | instance table of each block |
