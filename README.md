@@ -12,7 +12,7 @@ primitives, an on-chip quality-factor meter for MEMS resonators (gc_qmeter),
 signed off after layout and extraction.
 
 Five primitives exist today (DiffPair, CascodeMirror, Switch, MimArray and
-GuardRing), and six block cells and eight size-limit cells are built from
+GuardRing), and six block cells and eleven size-limit cells are built from
 them. The rest of the Q-meter is listed as open in `signoff/pending`.
 
 ## Set-up
@@ -69,14 +69,16 @@ first estimates, because the clock comparator and the switches are not sized
 yet (`gallerycells:part:sizing_clock` and `gallerycells:part:sizing_switches`).
 The offset switch is one cell, placed twice in the block.
 
-Eight more cells in `cells/` are built and signed off to show that the limits
+Eleven more cells in `cells/` are built and signed off to show that the limits
 of the parameters are clean in DRC and LVS. `cells/size_limits.toml` holds
 four pairs: both kinds at the least legal W, L, spacing and clearance, a large
 NMOS pair (W/L = 10/4, 8 fingers per side) and a PMOS pair of uneven sizes.
 `cells/mirror_limits.toml` holds a standard PMOS mirror at the least legal
 sizes and an NMOS mirror of three uneven branches with uneven cascodes, and
 `cells/switch_limits.toml` an NMOS switch at the least legal sizes and a PMOS
-switch of three long fingers.
+switch of three long fingers, and `cells/mim_limits.toml` three MiM arrays:
+2 x 2 units of the least size at the least spacing, one unit of 2 x 30 um and
+one of 30 x 30 um.
 
 Each build writes these files:
 
