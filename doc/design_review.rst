@@ -12,12 +12,17 @@ review of the plan, the fix that the architecture plan now holds, and the test
 or run that must show the fault gone. Where a later finding broke an earlier
 fix (R10, R11 and R13), the earlier row names the row that replaces it.
 
-Only the first layout cells and the sizing are built today. These are the
-DiffPair and GuardRing primitives and the pair cells ``gc_ota_pair`` and
-``gc_clock_pair``, which ``signoff run signoff/gc_qmeter.toml`` checks for
-DRC, LVS and extraction, together with the planted ``pair_spacing`` fault that
-DRC must catch and the ``dummy_width`` fault that LVS must catch, and ``gallerycells.sizing`` (``make sizing``), whose checks of
-the fixes of R1, R3, R4, R8, R9 and R11 have their own tests. The sizing tests
+The five primitives of the library and the sizing are built today. These are
+DiffPair, CascodeMirror, Switch, MimArray and GuardRing, with the cells of the
+block tables (the pairs ``gc_ota_pair`` and ``gc_clock_pair``, the mirrors
+``gc_rect_mirror`` and ``gc_ota_load``, the switches ``gc_offset_switch`` and
+``gc_precharge_switch`` and the hold capacitor ``gc_hold_cap``) and the cells
+at the limits of the parameters. ``signoff run signoff/gc_qmeter.toml``
+checks them for DRC, LVS and extraction and runs five planted faults
+(``pair_spacing`` caught by DRC, ``dummy_width``, ``mirror_dummy_width`` and
+``switch_dummy_width`` caught by LVS, and ``ring_deleted`` caught by the ring
+check). ``gallerycells.sizing`` (``make sizing``) has checks of the fixes of
+R1, R3, R4, R8, R9 and R11 with their own tests. The sizing tests
 cover the arithmetic of a fix, never the bench run that the row asks for. When a row says "not built yet", you will find its keys in
 ``signoff/pending``, which CI prints, and the row stays open until the planned
 run exists and passes.
@@ -79,8 +84,10 @@ run exists and passes.
        (the least current by hand, a current just above and just below it,
        the weak-inversion form of the plan). ``make sizing`` gives a least
        current of 0.084 uA against 0.12 uA with the first rectifier sizes.
-       The bench is not built yet (``gc_qmeter:spec:peak_loop_pm``,
-       ``gallerycells:cell:cascode_mirror``). It is planned as ``peak_loop`` at
+       The mirror is drawn as ``gc_rect_mirror`` (wide-swing, 5 : 1), which
+       passes DRC, LVS and extraction in ``signoff run``. The bench is not
+       built yet (``gc_qmeter:spec:peak_loop_pm``,
+       ``gallerycells:cell:gc_peak_compare``). It is planned as ``peak_loop`` at
        ``ss_3v0_hot`` and ``fs_5v5_hot`` at both currents.
    * - R4
      - The gate of the rectifier output cascode followed the OTA output and
@@ -320,8 +327,13 @@ run exists and passes.
      - Each dummy has its source and drain on S and its gate on the body
        rail, so that it stays off and LVS compares its W and L. The drain
        tracks and the gate strips of both sides run over the same length.
+       The primitives built later follow the same rule. The mirror's dummies
+       sit on S and on XIN, the switch's on A and on B with their gates on
+       the inverse phase, and the MiM array's dummies between VSS and BOT.
      - ``dummy_width`` (``tests/faults/dummy_width.patch``, one dummy at
-       0.9 W in every pair) is caught by LVS in ``signoff run``.
+       0.9 W in every pair) is caught by LVS in ``signoff run``, and so are
+       ``mirror_dummy_width`` and ``switch_dummy_width``. The MiM array has
+       no planted fault of its dummies yet.
        ``tests/test_build.py`` shows equal track and strip lengths and the
        dummies' terminals, and ``make wiring`` in CI fails when DA and DB or
        GA and GB of a built pair are more than 5 % apart (0.1 % to 2.1 % at
