@@ -97,19 +97,12 @@ NOT_PAINT = {"checkpaint", "properties", "labels", "end", "error_p", "error_s", 
 
 def read_device(folder, probe):
     """Read the generated device that the probe cell holds at the origin."""
-    _, uses = read_mag(os.path.join(folder, f"{probe}.mag"))
-    if len(uses) != 1 or "transform" not in uses[0]:
-        raise MagicError(f"probe {probe}: expected one placed device, found {uses}")
-    a, b, dx, d, e, dy = uses[0]["transform"]
-    if (a, b, d, e) != (1, 0, 0, 1):
-        raise MagicError(f"probe {probe}: device is rotated or mirrored")
-    layers, _ = read_mag(os.path.join(folder, f"{uses[0]['cell']}.mag"))
+    layers = placed_paint(folder, probe)
 
     def layer(*names):
-        return [rect.moved(dx, dy) for name in names for rect in layers.get(name, [])]
+        return [rect for name in names for rect in layers.get(name, [])]
 
-    paint = [rect.moved(dx, dy) for name, rects in layers.items()
-             if name not in NOT_PAINT for rect in rects]
+    paint = [rect for name, rects in layers.items() if name not in NOT_PAINT for rect in rects]
     gates = sorted(layer("mvnmos", "mvpmos"), key=lambda rect: rect.x0)
     diff = bound(gates + layer("mvndiff", "mvpdiff"))
     metal = groups(layer("metal1"))
