@@ -10,11 +10,12 @@ see how much of the hour each new cell, testbench or fault takes.
 Measured runs
 -------------
 
-Both runs below were made on a fresh clone of commit 4bf1bae (six layout
-cells, the wiring step, the device tables, the sizing, two faults, no
-testbenches yet) with an empty HOME. The first used all eight cores of the
-machine (``.ci/run``), the second was held to two cores
-(``taskset -c 0,1 .ci/run``, so ``nproc`` and ``-j`` are 2).
+Both runs below were made on a fresh clone with an empty HOME. The 8-core run
+used commit da45748 (``.ci/run``) and the 2-core run commit 6ca4188
+(``taskset -c 0,1 .ci/run``, so ``nproc`` and ``-j`` are 2). The two commits
+build the same layouts: 18 cells of five primitives (six pairs, four mirrors,
+four switches, four MiM arrays), the wiring and ring steps, the device tables,
+the sizing and five faults, with no testbenches yet.
 
 .. list-table:: Step times, seconds of wall time
    :header-rows: 1
@@ -32,45 +33,48 @@ machine (``.ci/run``), the second was held to two cores
      - 0
      - checks for magic, netgen, ngspice, klayout, xschem and signoff
    * - python
-     - 18
-     - 20
-     - venv in ``.venv`` with numpy, sympy and pytest from PyPI
+     - 16
+     - 16
+     - venv in ``.venv`` with KLayout, numpy, sympy and pytest from PyPI
    * - layout
      - 2
-     - 4
-     - ``make layout``, six cells through Magic
+     - 8
+     - ``make layout``, 18 cells through Magic
    * - wiring
-     - 3
-     - 5
-     - ``make wiring``, ``signoff extract`` of the six cells and the port sums
+     - 6
+     - 12
+     - ``make wiring``, ``signoff extract`` of the 18 cells and the port sums
+   * - rings
+     - 1
+     - 0
+     - ``make rings``, the ring check on the 18 GDS files
    * - tables
-     - 9
-     - 27
+     - 8
+     - 21
      - ``make tables``, ten ngspice runs of one thread each
    * - test
-     - 15
-     - 15
-     - ``make test``, 146 pytest tests
+     - 18
+     - 17
+     - ``make test``, 257 pytest tests
    * - sizing
      - 1
      - 1
      - ``make sizing``, every budget and check of the sizes
    * - signoff
-     - 15
-     - 21
+     - 40
+     - 76
      - ``signoff run signoff/gc_qmeter.toml`` whole
    * - total
-     - 63
-     - 93
+     - 92
+     - 151
      - against 3600 s
 
-Inside the 2-core signoff step, the two faults (``pair_spacing`` and
-``dummy_width``, each a patched copy with its layout rebuilt and DRC or LVS
-run again) took 15 s together. On eight cores they took 10 s. The ten device
-sweeps cost about 50 CPU-seconds in all, which is why they take 27 s on two
-cores. The pytest step grew by about 6 s with the ngspice runs of the wiring
-tests, which load the kit's model library three times. The runs differ by a
-few seconds from one to the next, so treat these as rough shares.
+Inside the 2-core signoff step, DRC took 14 s, LVS 11 s, extraction 14 s and
+the five faults 61 s (each a patched copy with its layout rebuilt and DRC,
+LVS or the ring check run again). On eight cores the same checks took 10 s,
+3 s, 5 s and 30 s. The faults are now the largest share of the layout work,
+about 12 s each on two cores. The runs differ by a few seconds from one to
+the next, so treat these as rough shares.
 
 Plan against measurement
 ------------------------
@@ -86,19 +90,19 @@ be compared today, because no testbench exists yet.
      - measured on 2 cores
    * - install and build
      - 8
-     - 1.9 with the device tables and the wiring step (wall time, 56 s)
+     - 1.9 with the device tables and the wiring and ring steps (wall time, 57 s)
    * - pytest
      - 5
-     - 0.5 at most (wall time, 15 s)
+     - 0.6 at most (wall time, 17 s)
    * - DRC, LVS, extraction of all cells
      - 14
-     - 0.5 for the six pair cells (DRC 6 s, LVS 4 s, extraction 6 s of wall time)
+     - 1.3 for the 18 cells (DRC 14 s, LVS 11 s, extraction 14 s of wall time)
    * - testbenches at corners and samples
      - 52
      - not built yet
    * - faults
      - 21
-     - 0.5 for ``pair_spacing`` and ``dummy_width`` (wall time, 15 s)
+     - 2.0 for the five layout faults (wall time, 61 s)
 
 The testbench and fault load of the plan is what decides whether the hour
 holds on two cores. It stays open in ``signoff/pending`` under
