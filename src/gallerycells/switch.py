@@ -55,8 +55,8 @@ class Switch:
     PHI drives the NMOS gates and PHIB the PMOS gates, so a transmission gate
     conducts while PHI is high. Each transistor kind has a dummy of half its
     width at each end, with source and drain on A or on B and its gate on the
-    inverse phase, which takes back the channel charge that the switch
-    releases when it opens.
+    inverse phase. The dummy turns on as the switch opens and draws back the
+    channel charge that the switch releases on its side.
     """
 
     kind: str
