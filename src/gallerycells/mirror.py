@@ -1,10 +1,11 @@
 """Cascode current mirror"""
 
 from dataclasses import dataclass
+from itertools import count
 
 from gallerycells import rows
 from gallerycells.geometry import Rect, bound, um
-from gallerycells.kit import SizeError, kit as find_kit
+from gallerycells.kit import SizeError
 from gallerycells.views import Mos, Script, subcircuit, symbol
 
 VARIANTS = ("standard", "wide", "boosted")
@@ -12,6 +13,7 @@ VARIANTS = ("standard", "wide", "boosted")
 # Pitch of the vertical metal1 straps beyond the right-hand dummies
 STRAP = 260
 STRAP_PITCH = 400
+STRAP_GAP = 200
 
 
 def interleave(counts):
@@ -174,8 +176,7 @@ class CascodeMirror(rows.Transistors):
 
         # find the strap columns beyond the right-hand dummies
         right = max(unit.bbox.x1 for _, unit in mirror + cascode)
-        start = right + um(find_kit(self.kit).rule("met1_space").value) + 60
-        columns = iter(range(start, start + 10 * STRAP_PITCH, STRAP_PITCH))
+        columns = count(right + STRAP_GAP, STRAP_PITCH)
         reach = {"mirror": {}, "cascode": {}}
         straps = []
 
