@@ -8,6 +8,8 @@ import subprocess
 import pytest
 
 from gallerycells import DiffPair, SizeError
+from gallerycells.mirror import CascodeMirror
+from gallerycells.switch import Switch
 from gallerycells.build import TABLES, instances
 from gallerycells.magic import read_mag
 
@@ -150,3 +152,23 @@ def test_mirror_with_illegal_size_in_table_fails(tmp_path):
 def test_unbuilt_pair_with_illegal_size_fails(tmp_path):
     with pytest.raises(SizeError, match="poly.13"):
         instances(table(tmp_path, '[x]\nprimitive = "DiffPair"\nkind = "n"\nw = 2.0\nl = 0.3\n'))
+
+
+ROW_CELLS = {
+    "test_mirror_wide": CascodeMirror(kind="n", w=2.0, l=1.0, cascode_l=1.0, branches=(3, 1),
+                                      variant="wide"),
+    "test_mirror_boosted": CascodeMirror(kind="p", w=2.0, l=0.5, cascode_l=0.5, branches=(2, 2),
+                                         variant="boosted"),
+    "test_switch_tg": Switch(kind="tg", w=2.0, l=0.5, p_w=3.0),
+}
+
+
+@pytest.mark.parametrize("cell", sorted(ROW_CELLS))
+def test_row_primitives_build_with_their_ports_in_order(build_cell, cell):
+    primitive = ROW_CELLS[cell]
+    out = build_cell(cell, primitive)
+    text = (out / f"run/{cell}/layout/{cell}.mag").read_text()
+    labels = re.findall(r"^rlabel \S+ -?\d+ -?\d+ -?\d+ -?\d+ \d+ (\S+)\nport (\d+)", text, re.M)
+    assert [name for name, _ in sorted(labels, key=lambda label: int(label[1]))] == primitive.ports
+    netlist = (out / f"spice/{cell}.spice").read_text()
+    assert f".subckt {cell} {' '.join(primitive.ports)}" in netlist

@@ -108,7 +108,7 @@ def test_standard_netlist_ties_the_gates_to_the_input():
 
 def test_boosted_netlist_has_a_gate_pin_for_each_cascode():
     built = mirror(kind="p", w=5.0, branches=(14, 14), cascode_fingers=(7, 7), variant="boosted")
-    assert built.ports == ["IN", "OUT", "VCIN", "VCOUT", "S", "VDD"]
+    assert built.ports == ["IN", "OUT", "XIN", "XOUT", "VCIN", "VCOUT", "S", "VDD"]
     lines = devices(built)
     assert sum(line[1:] == ["IN", "VCIN", "XIN", "VDD"] for line in lines) == 7
     assert sum(line[1:] == ["OUT", "VCOUT", "XOUT", "VDD"] for line in lines) == 7

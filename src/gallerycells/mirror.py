@@ -1,7 +1,7 @@
 """Cascode current mirror"""
 
 from dataclasses import dataclass
-from itertools import count
+import itertools
 
 from gallerycells import rows
 from gallerycells.geometry import Rect, bound, um
@@ -102,8 +102,13 @@ class CascodeMirror(rows.Transistors):
         return {"standard": [], "wide": ["VC"], "boosted": ["VCIN", "VCOUT"]}[self.variant]
 
     @property
+    def taps(self):
+        """Middle nodes that are ports: a booster senses each cascode's source."""
+        return self.middles if self.variant == "boosted" else []
+
+    @property
     def ports(self):
-        return self.drains + self.gates + ["S", self.body]
+        return self.drains + self.taps + self.gates + ["S", self.body]
 
     @property
     def inputs(self):
@@ -176,7 +181,7 @@ class CascodeMirror(rows.Transistors):
 
         # find the strap columns beyond the right-hand dummies
         right = max(unit.bbox.x1 for _, unit in mirror + cascode)
-        columns = count(right + STRAP_GAP, STRAP_PITCH)
+        columns = itertools.count(right + STRAP_GAP, STRAP_PITCH)
         reach = {"mirror": {}, "cascode": {}}
         straps = []
 
@@ -246,7 +251,8 @@ class CascodeMirror(rows.Transistors):
         for row in ("mirror", "cascode"):
             for net, row_vias in vias[row].items():
                 box = tracks.paint(script, row_vias)
-                if row == "mirror" and net == "S" or row == "cascode" and net in self.drains:
+                if (row == "mirror" and net in ["S"] + self.taps
+                        or row == "cascode" and net in self.drains):
                     labels[net] = ("metal2", box)
 
         # enclose both rows and the straps in one ring

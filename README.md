@@ -214,12 +214,13 @@ branch need a metal2 track across the fingers.
 | --- | --- | --- | --- |
 | `standard` | middle node of the input branch (XIN) | IN | none |
 | `wide` | IN | one bias pin | VC |
-| `boosted` (two branches) | IN | a pin for each branch, the input's strip above the cascode row and the output's below | VCIN, VCOUT |
+| `boosted` (two branches) | IN | a pin for each branch, the input's strip above the cascode row and the output's below | VCIN, VCOUT, and XIN and XOUT for the boosters to sense |
 
 | port | layer | connects |
 | --- | --- | --- |
 | IN | metal2 | drain of the input cascode |
 | OUT, or OUT1, OUT2 and so on | metal2 | drain of each output cascode |
+| XIN, XOUT | metal2 | middle node of each branch (boosted only), on the mirror row's tracks |
 | VC, VCIN, VCOUT | metal1 | cascode gates, as the variant gives |
 | S | metal2 | sources of the mirror row and both of its dummies |
 | VSS or VDD | metal1 | the ring, the body and the gates of all four dummies |
