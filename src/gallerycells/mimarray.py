@@ -160,10 +160,7 @@ class MimArray:
             bus = Rect(placed[row, 1].top.x0, low, placed[row, self.units].top.x1, high)
             script.paint("metal4", bus)
 
-        # label the ports in subcircuit order
-        script.comment("ports")
-        for net in self.ports:
-            script.port(net, *labels[net])
+        script.label_ports(self.ports, labels)
         return script
 
     def netlist(self, cell, generator):
