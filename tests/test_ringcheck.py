@@ -42,9 +42,9 @@ def ring(kind, gap=None, corners_only=False):
     return shapes
 
 
-def well():
-    """An N-well over the ring and everything inside it."""
-    return [("nwell", grown(INNER, WIDTH + WELL_OVER_TAP))]
+def well(margin=WIDTH + WELL_OVER_TAP):
+    """An N-well over INNER grown by margin, by default over the ring and everything inside it."""
+    return [("nwell", grown(INNER, margin))]
 
 
 def gate(kind, x, y):
@@ -166,6 +166,18 @@ def test_gate_across_the_well_edge_fails(tmp_path):
     shapes = ring("p") + gate("n", 3.0, 2.0) + [("nwell", (3.0, 0.5, 5.0, 3.5))]
     found = failures(write(tmp_path, shapes))
     assert found and found[0].endswith("gate at (3, 2) lies partly in N-well")
+
+
+@pytest.mark.parametrize("margin", [WIDTH, 0.005])
+def test_ntap_ring_with_a_closed_loop_in_the_well_passes(tmp_path, margin):
+    print(f"checking an N-well that reaches {margin} um over the ring's inner edge")
+    assert passes(write(tmp_path, well(margin) + ring("n") + gate("p", 3.0, 2.0)))
+
+
+def test_ntap_ring_outside_the_well_fails(tmp_path):
+    print("checking an N-well that ends on the ring's inner edge")
+    path = write(tmp_path, well(0.0) + ring("n") + gate("p", 3.0, 2.0))
+    assert failures(path) == [f"{path}: PMOS gate at (3, 2) is not inside a closed N-tap ring"]
 
 
 def test_missing_file_fails(tmp_path):

@@ -151,10 +151,13 @@ def check(path):
     if not found:
         raise RingError(f"{path}: no transistor and no MiM capacitor to check")
 
-    # Find the ring openings
+    # Find the ring openings; an N-tap ties the well only where it lies in the N-well
     tap = flat(layout, top, "tap")
-    openings = {kind: holes(tap & flat(layout, top, implant))
-                for kind, implant in RING_IMPLANTS.items()}
+    nwell = flat(layout, top, "nwell")
+    openings = {}
+    for kind, implant in RING_IMPLANTS.items():
+        taps = tap & flat(layout, top, implant)
+        openings[kind] = holes(taps & nwell if kind == "N-tap" else taps)
 
     # Check every device
     failures = []

@@ -356,7 +356,7 @@ Each device must lie wholly inside a closed tap ring of its kind:
 | device | found as | ring |
 | --- | --- | --- |
 | NMOS | gate outside the N-well | P-tap (tap with psdm) |
-| PMOS | gate inside the N-well | N-tap (tap with nsdm) |
+| PMOS | gate inside the N-well | N-tap (tap with nsdm, inside the N-well) |
 | MiM capacitor | capm shape | P-tap |
 
 A ring is closed when its merged tap shapes form a polygon with a hole, and
