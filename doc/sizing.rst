@@ -259,8 +259,13 @@ devices in the block and the size of one device. A test holds every row of both 
 tables equal to the groups of ``gallerycells.sizing.design``, so a size is
 changed in the code and then copied to the table. The input pair is built
 today as ``gc_ota_pair`` (DiffPair, 14 fingers of 5/1 a side). The other rows
-name CascodeMirror and Switch, which are not written yet. The build sizes them
-but does not draw them.
+are sizing rows, which the build reads but does not draw. A built cell that
+draws some of them is a row of its own with a cell name, and a test holds it
+to the groups that it draws. ``gc_ota_load`` draws the groups of part
+``load_p`` (a boosted PMOS CascodeMirror) and ``gc_rect_mirror`` those of the
+rectifier (a wide-swing NMOS CascodeMirror). The other parts of the OTA (the
+sinks with their cascodes, the bias network and the boosters) are drawn with
+its schematic.
 
 The static current of the OTA is 192 uA: 70 uA of tail, 70 uA of cascode
 branches, 20 uA of bias diodes and 32 uA for the four boosters.
