@@ -264,8 +264,8 @@ draws some of them is a row of its own with a cell name, and a test holds it
 to the groups that it draws. ``gc_ota_load`` draws the groups of part
 ``load_p`` (a boosted PMOS CascodeMirror) and ``gc_rect_mirror`` those of the
 rectifier (a wide-swing NMOS CascodeMirror). The other parts of the OTA (the
-sinks with their cascodes, the bias network and the boosters) are drawn with
-its schematic.
+sinks with their cascodes, the bias network and the boosters) are not drawn
+yet.
 
 The static current of the OTA is 192 uA: 70 uA of tail, 70 uA of cascode
 branches, 20 uA of bias diodes and 32 uA for the four boosters.
