@@ -4,5 +4,8 @@ from gallerycells.kit import KitError, SizeError, kit
 from gallerycells.diffpair import DiffPair
 from gallerycells.guardring import GuardRing
 from gallerycells.mimarray import MimArray
+from gallerycells.mirror import CascodeMirror
+from gallerycells.switch import Switch
 
-__all__ = ["DiffPair", "GuardRing", "KitError", "MimArray", "SizeError", "kit"]
+__all__ = ["CascodeMirror", "DiffPair", "GuardRing", "KitError", "MimArray", "SizeError",
+           "Switch", "kit"]

@@ -182,7 +182,6 @@ class CascodeMirror(rows.Transistors):
         # find the strap columns beyond the right-hand dummies
         right = max(unit.bbox.x1 for _, unit in mirror + cascode)
         columns = itertools.count(right + STRAP_GAP, STRAP_PITCH)
-        reach = {"mirror": {}, "cascode": {}}
         straps = []
 
         def strap(column, y0, y1):

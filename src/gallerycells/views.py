@@ -2,8 +2,6 @@
 
 from dataclasses import dataclass, field
 
-from gallerycells.geometry import Rect
-
 XSCHEM_VERSION = "xschem version=3.4.5 file_version=1.2"
 
 
