@@ -208,8 +208,8 @@ class CascodeMirror(rows.Transistors):
         labels = {}
         active = {row: [(branch, unit) for branch, unit in placed if branch is not None]
                   for row, placed in (("mirror", mirror), ("cascode", cascode))}
-        mirror_strip = rows.strip(script, [pad for _, unit in active["mirror"]
-                                           for pad in unit.bottom_pads])
+        mirror_pads = [pad for _, unit in active["mirror"] for pad in unit.bottom_pads]
+        mirror_strip = rows.strip(script, mirror_pads)
         if self.variant == "boosted":
             cascode_strips = {
                 "VCIN": rows.strip(script, [pad for branch, unit in active["cascode"]
@@ -217,8 +217,8 @@ class CascodeMirror(rows.Transistors):
                 "VCOUT": rows.strip(script, [pad for branch, unit in active["cascode"]
                                              if branch == 1 for pad in unit.bottom_pads])}
         else:
-            cascode_strips = {"VC": rows.strip(script, [pad for _, unit in active["cascode"]
-                                                        for pad in unit.top_pads])}
+            cascode_pads = [pad for _, unit in active["cascode"] for pad in unit.top_pads]
+            cascode_strips = {"VC": rows.strip(script, cascode_pads)}
         for net in self.gates:
             labels[net] = ("metal1", cascode_strips[net])
 
@@ -238,10 +238,8 @@ class CascodeMirror(rows.Transistors):
             vias[target_row].setdefault(net, []).append(via_at(column, target))
 
         script.comment("gate straps")
-        mirror_pads = [pad for _, unit in active["mirror"] for pad in unit.bottom_pads]
         if self.variant == "standard":
             jumper(mirror_strip, "mirror", self.middles[0], mirror_pads)
-            cascode_pads = [pad for _, unit in active["cascode"] for pad in unit.top_pads]
             jumper(cascode_strips["VC"], "cascode", "IN", cascode_pads)
         else:
             jumper(mirror_strip, "cascode", "IN", mirror_pads)

@@ -88,7 +88,7 @@ class Switch:
 
     @property
     def rails(self):
-        return [{"n": "VSS", "p": "VDD"}[side.kind] for side in self.sides()][::-1]
+        return [side.body for side in self.sides()][::-1]
 
     @property
     def ports(self):
@@ -103,9 +103,9 @@ class Switch:
         """Phase on the switch gates of one kind, and on its dummies."""
         return ("PHI", "PHIB") if kind == "n" else ("PHIB", "PHI")
 
-    def flipped(self, side):
+    def flipped(self, kind):
         """A transmission gate's PMOS side has its switch gates below and its dummies on top."""
-        return self.kind == "tg" and side.kind == "p"
+        return self.kind == "tg" and kind == "p"
 
     def read_probe(self, folder, probe):
         return read_device(folder, probe)
@@ -113,7 +113,7 @@ class Switch:
     def probes(self):
         found = []
         for side in self.sides():
-            for _, parameters in side.units(not self.flipped(side)):
+            for _, parameters in side.units(not self.flipped(side.kind)):
                 if (side.model, parameters) not in found:
                     found.append((side.model, parameters))
         return found
@@ -129,7 +129,7 @@ class Switch:
         start = 0
         for side in self.sides():
             script.comment(f"{side.kind}-type side")
-            flipped = self.flipped(side)
+            flipped = self.flipped(side.kind)
             units = side.units(not flipped)
             chosen = [devices[probes.index((side.model, parameters))] for _, parameters in units]
             names = [f"{side.kind.upper()}{role}{index}" for index, (role, _) in enumerate(units)]
@@ -166,9 +166,8 @@ class Switch:
         script.comment("gate strips")
         strips = {}
         for kind, row in placed.items():
-            on_top = not (self.kind == "tg" and kind == "p")
-            switch_side, dummy_side = ("top_pads", "bottom_pads") if on_top else \
-                ("bottom_pads", "top_pads")
+            switch_side, dummy_side = ("bottom_pads", "top_pads") if self.flipped(kind) else \
+                ("top_pads", "bottom_pads")
             phase, inverse = self.gate(kind)
             for net, roles, side in ((phase, ("S",), switch_side),
                                      (inverse, ("A", "B"), dummy_side)):
@@ -192,8 +191,8 @@ class Switch:
         first = next(iter(placed))
         for net in ("PHI", "PHIB"):
             labels[net] = ("metal1", strips[(first, net)][1])
-        for kind, ring in rings.items():
-            labels[{"n": "VSS", "p": "VDD"}[kind]] = ("metal1", ring.metal()[2])
+        for side in self.sides():
+            labels[side.body] = ("metal1", rings[side.kind].metal()[2])
 
         script.label_ports(self.ports, labels)
         return script
@@ -201,14 +200,13 @@ class Switch:
     def netlist(self, cell, generator):
         devices = []
         for side in self.sides():
-            body = {"n": "VSS", "p": "VDD"}[side.kind]
             phase, inverse = self.gate(side.kind)
             letter = side.kind.upper()
             for index in range(side.fingers):
-                devices.append(Mos(f"M{letter}{index + 1}", "B", phase, "A", body, side.model,
-                                   side.w, side.l))
+                devices.append(Mos(f"M{letter}{index + 1}", "B", phase, "A", side.body,
+                                   side.model, side.w, side.l))
             for net in ("A", "B"):
-                devices.append(Mos(f"M{letter}D{net}", net, inverse, net, body, side.model,
+                devices.append(Mos(f"M{letter}D{net}", net, inverse, net, side.body, side.model,
                                    side.w / 2, side.l))
         return subcircuit(cell, self.ports, devices, f"{cell} {self.kind} switch with dummies",
                           generator)
