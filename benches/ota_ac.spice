@@ -1,0 +1,94 @@
+* ota_ac: open-loop gain, unity-gain frequency and supply rejection of gc_ota
+
+* The output is held at each in-circuit level by DC feedback through a large
+* inductor, with a DC source in series that sets the level, while the input
+* common mode sits at VTH1 or VTH2. The inductor and the 1 F capacitor at INN
+* open the loop above about 0.2 mHz.
+
+vdd VDD 0 {vdd} ac 0
+ibias IBIAS 0 10u
+xdut VDD 0 IBIAS INP INN OUT gc_ota
+cload OUT 0 2p
+
+* input common mode and the differential stimulus
+vth VTH 0 {0.05*vdd}
+vinp INP VTH 0 ac 1
+
+* feedback: OUT - INN equals the level minus the common mode
+lfeed OUT FEED 1e9
+bshift FEED INN v = v(LEVEL) - v(VTH)
+cfeed INN 0 1
+
+* levels: the rectifier mirror's input at its least and largest current, and the buffer trip above it
+irect VDD RIN 0.6u
+icasc VDD RVC 2.5u
+xcasc RVC RVC 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 nf=1 m=1
+xrect RIN ROUT RVC 0 0 gc_rect_mirror
+vrout ROUT 0 {vdd/2}
+vtrip LEVEL RIN 0
+
+.control
+set num_threads=1
+
+* Keep figures in control variables, because each analysis starts a new plot
+op
+set supply = "$&v(vdd)"
+set lowest_gain = 1e9
+set lowest_ugf = 1e9
+set lowest_psrr = 1e9
+
+* sweep both thresholds and three output levels: trough current, steepest slope, buffer trip
+foreach fraction 0.05 0.408
+  foreach level 1 2 3
+    set current = 0.6e-6
+    set step = 0
+    if $level = 2
+      set current = 31.1e-6
+    end
+    if $level = 3
+      set step = 0.3
+    end
+    let threshold = $fraction * $supply
+    set threshold = "$&threshold"
+    alter vth dc = $threshold
+    alter irect dc = $current
+    alter vtrip dc = $step
+    alter vinp ac = 1
+    alter vdd ac = 0
+
+    * report where the output sits
+    op
+    let output = v(out)
+    echo "threshold $threshold V, rectifier $current A, step $step V: output $&output V"
+
+    * gain and unity-gain frequency
+    ac dec 10 1 1e9
+    let gain = db(v(out))
+    meas ac g0 find gain at=1
+    meas ac f0 when gain=0
+    meas ac g100k find gain at=100e3
+    let ugf = f0 / 1e6
+    if g0 < $lowest_gain
+      set lowest_gain = "$&g0"
+    end
+    if ugf < $lowest_ugf
+      set lowest_ugf = "$&ugf"
+    end
+    set gain100k = "$&g100k"
+
+    * gain from the supply at 100 kHz
+    alter vinp ac = 0
+    alter vdd ac = 1
+    ac lin 1 100e3 100e3
+    let psrr = $gain100k - db(mag(v(out)))
+    if psrr < $lowest_psrr
+      set lowest_psrr = "$&psrr"
+    end
+  end
+end
+echo "dc_gain_db = $lowest_gain"
+echo "ugf_mhz = $lowest_ugf"
+echo "psrr_db = $lowest_psrr"
+quit
+.endc
+.end
