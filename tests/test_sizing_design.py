@@ -37,17 +37,51 @@ def test_instance_tables_hold_the_computed_sizes(block, groups):
 @pytest.mark.parametrize("block, cell, mirror, cascode", [
     ("gc_peak_compare", "rectifier", ("mirror_in", "mirror_out"), ("cascode_in", "cascode_out")),
     ("gc_ota", "load", ("source_p", "source_p"), ("cascode_p", "cascode_p")),
+    ("gc_ota", "tail_cell", ("tail",), None),
+    ("gc_ota", "bias_p_cell", ("bias_p", "feed_vcn"), None),
+    ("gc_ota", "vcn_cell", ("vcn", "vcn"), None),
+    ("gc_ota", "vcp_cell", ("vcp", "vcp"), None),
+    ("gc_ota", "bias_n_cell", ("bias_n", "boost_p_tail", "boost_p_tail", "bias_n"),
+     ("bias_n_cascode", "boost_p_tail_cascode", "boost_p_tail_cascode", "bias_n_cascode")),
+    ("gc_ota", "bias_pc_cell", ("bias_pc", "boost_n_tail", "boost_n_tail"),
+     ("bias_pc_cascode", "boost_n_tail_cascode", "boost_n_tail_cascode")),
+    ("gc_ota", "fold_cell", ("sink", "sink"), ("cascode_n", "cascode_n")),
+    ("gc_ota", "boost_n_fold_cell", ("boost_n_fold", "boost_n_fold"),
+     ("boost_n_cascode_n", "boost_n_cascode_n")),
+    ("gc_ota", "boost_n_load_cell", ("boost_n_mirror", "boost_n_mirror"),
+     ("boost_n_cascode_p", "boost_n_cascode_p")),
+    ("gc_ota", "boost_p_fold_cell", ("boost_p_fold", "boost_p_fold"),
+     ("boost_p_cascode_p", "boost_p_cascode_p")),
+    ("gc_ota", "boost_p_load_cell", ("boost_p_mirror", "boost_p_mirror"),
+     ("boost_p_cascode_n", "boost_p_cascode_n")),
 ])
 def test_mirror_cells_draw_the_sized_groups(block, cell, mirror, cascode):
     entry = instance_table(block)[cell]
     groups = {group.name: group for group in d.OTA + d.RECTIFIER}
     print(f"{block} {cell}: {entry}")
-    assert entry["w"] == groups[mirror[0]].w == groups[cascode[0]].w
+    assert entry["kind"] == groups[mirror[0]].device[0]
+    assert entry["w"] == groups[mirror[0]].w
     assert entry["l"] == groups[mirror[0]].l
-    assert entry["cascode_l"] == groups[cascode[0]].l
     assert entry["branches"] == [groups[name].fingers for name in mirror]
+    assert {groups[name].part for name in mirror + (cascode or ())} == {groups[mirror[0]].part}
+    if cascode is None:
+        assert entry["variant"] == "simple"
+        return
+    assert entry["w"] == groups[cascode[0]].w
+    assert entry["cascode_l"] == groups[cascode[0]].l
     assert entry.get("cascode_fingers", entry["branches"]) == [groups[name].fingers
                                                               for name in cascode]
+
+
+def test_every_part_of_the_ota_is_drawn_by_a_cell():
+    table = instance_table("gc_ota")
+    parts = {entry["part"] for entry in table.values() if "part" in entry}
+    drawn = {"tail", "bias_p", "vcn", "vcp", "bias_n", "bias_pc", "fold_n", "load_p",
+             "boost_n_fold", "boost_n_load", "boost_p_fold", "boost_p_load"}
+    print(f"parts {sorted(parts)}")
+    assert parts == drawn
+    pairs = [entry for entry in table.values() if entry["primitive"] == "DiffPair"]
+    assert all("cell" in entry for entry in pairs)
 
 
 def test_hold_capacitor_row_gives_the_planned_capacitance():

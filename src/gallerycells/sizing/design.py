@@ -93,25 +93,29 @@ def load_tables(folder=TABLES):
 # Currents of the folded cascode (A per device)
 PAIR_CURRENT = 35e-6
 CASCODE_CURRENT = 35e-6
-BOOSTER_PAIR = 2e-6
-BOOSTER_BRANCH = 2e-6
+BOOSTER_PAIR = 2.5e-6
+BOOSTER_BRANCH = 2.5e-6
 
-def booster(side, fold_fingers, tail_part):
+
+def booster(side, tail_part):
     """Groups of the two boosters of one cascode kind, each a folded cascode.
 
     The boosters of the NMOS cascodes (side n) have a PMOS input and fold into
-    NMOS, and those of the PMOS cascodes the other way round.
+    NMOS, and those of the PMOS cascodes the other way round. Their tails are
+    branches of the reference of the other kind.
     """
     other = "p" if side == "n" else "n"
     title = f"{side.upper()}MOS-cascode booster"
     name = f"boost_{side}"
     return (
-        Group(f"{name}_pair", f"{other}fet", 1.0, 1.25, 2, BOOSTER_PAIR,
+        Group(f"{name}_pair", f"{other}fet", 1.0, 2.5, 2, BOOSTER_PAIR,
               f"{title}: {other.upper()}MOS input pair, each side, one pair in each of two "
               f"boosters", "DiffPair", count=2),
-        Group(f"{name}_tail", f"{other}fet", 2.0, 2.5, 2, 2 * BOOSTER_PAIR, f"{title}: tail",
-              part=tail_part, count=2),
-        Group(f"{name}_fold", f"{side}fet", 2.0, 2.5, fold_fingers, BOOSTER_PAIR + BOOSTER_BRANCH,
+        Group(f"{name}_tail", f"{other}fet", 2.0, 5.0, 1, 2 * BOOSTER_PAIR,
+              f"{title}: tail, a branch of the reference", part=tail_part, count=2),
+        Group(f"{name}_tail_cascode", f"{other}fet", 1.0, 5.0, 1, 2 * BOOSTER_PAIR,
+              f"{title}: cascode of the tail", part=tail_part, count=2),
+        Group(f"{name}_fold", f"{side}fet", 2.0, 2.5, 2, BOOSTER_PAIR + BOOSTER_BRANCH,
               f"{title}: folding {'sinks' if side == 'n' else 'sources'}", part=f"{name}_fold",
               count=4),
         Group(f"{name}_cascode_{side}", f"{side}fet", 1.0, 2.5, 1, BOOSTER_BRANCH,
@@ -125,18 +129,30 @@ def booster(side, fold_fingers, tail_part):
 
 OTA = (
     Group("pair_in", "pfet", 1.0, 5.0, 14, PAIR_CURRENT, "input pair, each side", "DiffPair"),
-    Group("tail", "pfet", 2.0, 5.0, 14, 2 * PAIR_CURRENT, "tail source", part="bias_p"),
-    Group("bias_p", "pfet", 2.0, 5.0, 2, IBIAS, "IBIAS diode, reference of every PMOS source",
-          part="bias_p"),
+    Group("tail", "pfet", 2.0, 5.0, 14, 2 * PAIR_CURRENT, "tail source, gate on IBIAS",
+          part="tail"),
+    Group("bias_p", "pfet", 2.0, 5.0, 2, IBIAS, "IBIAS diode", part="bias_p"),
+    Group("feed_vcn", "pfet", 2.0, 5.0, 2, IBIAS, "feed of the VCN diode", part="bias_p"),
+    Group("vcn", "nfet", 2.0, 1.5, 1, IBIAS, "VCN diode and the feed of the VCP diode",
+          part="vcn", count=2),
+    Group("vcp", "pfet", 2.0, 1.5, 1, IBIAS, "VCP diode and the feed of the NMOS reference",
+          part="vcp", count=2),
+    Group("bias_n", "nfet", 2.0, 5.0, 2, IBIAS,
+          "NMOS reference VBN and the feed of the PMOS reference", part="bias_n", count=2),
+    Group("bias_n_cascode", "nfet", 1.0, 5.0, 2, IBIAS,
+          "cascodes of the NMOS reference; REFN at the source of the first", part="bias_n",
+          count=2),
+    Group("bias_pc", "pfet", 2.0, 5.0, 2, IBIAS, "PMOS reference VBP", part="bias_pc"),
+    Group("bias_pc_cascode", "pfet", 1.0, 5.0, 2, IBIAS,
+          "cascode of the PMOS reference; REFP at its source", part="bias_pc"),
     Group("sink", "nfet", 2.0, 5.0, 14, PAIR_CURRENT + CASCODE_CURRENT, "folding sinks, each",
           part="fold_n", count=2),
-    Group("bias_n", "nfet", 2.0, 5.0, 2, IBIAS, "NMOS diode, reference of the sinks", part="fold_n"),
     Group("cascode_n", "nfet", 1.0, 5.0, 4, CASCODE_CURRENT, "NMOS cascodes, each", part="fold_n", count=2),
-    Group("cascode_p", "pfet", 1.0, 5.0, 7, CASCODE_CURRENT, "PMOS cascodes, each", part="load_p", count=2),
+    Group("cascode_p", "pfet", 2.0, 5.0, 7, CASCODE_CURRENT, "PMOS cascodes, each", part="load_p", count=2),
     Group("source_p", "pfet", 1.0, 5.0, 14, CASCODE_CURRENT, "PMOS output mirror, each",
           part="load_p", count=2),
-    *booster("n", fold_fingers=2, tail_part="bias_p"),
-    *booster("p", fold_fingers=4, tail_part="fold_n"),
+    *booster("n", tail_part="bias_pc"),
+    *booster("p", tail_part="bias_n"),
 )
 
 RECTIFIER_UNIT = 2.0
@@ -234,9 +250,10 @@ class Design:
         """Static current of the OTA from VDD, with both boosters of each kind."""
         tail = self.ota["tail"].current
         cascodes = 2 * self.ota["cascode_p"].current
-        bias = self.ota["bias_p"].current + self.ota["bias_n"].current
-        boosters = sum(2 * (self.ota[f"boost_{side}_tail"].current
-                            + 2 * self.ota[f"boost_{side}_mirror"].current) for side in "np")
+        bias = self.ota["bias_p"].current + self.ota["feed_vcn"].current \
+            + self.ota["vcp"].count * self.ota["vcp"].current + self.ota["bias_pc"].current
+        boosters = 2 * (self.ota["boost_n_tail"].current + 2 * self.ota["boost_n_mirror"].current
+                        + 2 * self.ota["boost_p_fold"].current)
         return tail + cascodes + bias + boosters
 
     # rectifier levels
