@@ -5,13 +5,26 @@ JOBS ?= $(shell nproc)
 VENV := .venv
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all layout symbols wiring rings tables device-tables sizing test signoff clean
+.PHONY: all layout schematics symbols wiring rings tables device-tables sizing test signoff clean
 
-all: layout
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SCHEMATICS := gc_ota
 
-# Build every cell of the block tables into build/
+all: layout schematics
+
+# Build the cells of the block tables into build/ (all, or those named in CELLS)
 layout:
-	$(PYTHON) -m gallerycells.build --out build -j $(JOBS)
+	$(PYTHON) -m gallerycells.build --out build -j $(JOBS) $(CELLS)
+
+# Netlist each block schematic from the committed primitive symbols
+schematics: $(SCHEMATICS:%=build/spice/%.spice)
+
+build/spice/%.spice: xschem/%.sch xschem/primitives/*.sym
+	mkdir -p build/spice
+	XSCHEM_LIBRARY_PATH= xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl "append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem/primitives; set lvs_netlist 1; set top_subckt 1" \
+	  -o build/spice $<
+	grep -q "^.subckt $* " $@
 
 # Refresh the committed symbols from the last build
 symbols: layout
@@ -47,7 +60,7 @@ $(VENV)/done: pyproject.toml
 test: $(VENV)/done
 	$(VENV)/bin/python -m pytest -q
 
-signoff: $(VENV)/done layout tables
+signoff: $(VENV)/done layout schematics tables
 	signoff run signoff/gc_qmeter.toml -j $(JOBS)
 
 clean:

@@ -1,0 +1,60 @@
+"""gc_ota against the hand calculation"""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from gallerycells.sizing import design as d
+from gallerycells.sizing.tables import library
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "ota_gm_point.spice"
+CONDITION = ("tt", 27, 5.0)
+
+
+def cells():
+    """The schematic netlist of gc_ota and every cell that it instantiates."""
+    top = ROOT / "build" / "spice" / "gc_ota.spice"
+    if not top.is_file():
+        raise FileNotFoundError(f"{top} is missing; run make layout schematics first")
+    names = {line.split()[-1] for line in top.read_text().splitlines() if line.startswith("x")}
+    files = [top] + [ROOT / "build" / "spice" / f"{name}.spice" for name in sorted(names)]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        raise FileNotFoundError(f"cells of gc_ota not built: {', '.join(missing)}")
+    return files
+
+
+def simulate(tmp_path):
+    includes = "".join(f".include {path}\n" for path in cells())
+    deck = tmp_path / "deck.spice"
+    deck.write_text(f"* gc_ota at tt, 27 C, 5.0 V\n.lib \"{library()}\" tt\n{includes}"
+                    f".param vdd=5.0\n.include {CASE}\n.end\n")
+    print("running gc_ota at one point in ngspice")
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=300)
+    found = dict(line.split(" = ") for line in run.stdout.splitlines()
+                 if line.split(" = ")[0] in ("gm", "ugf"))
+    assert set(found) == {"gm", "ugf"}, run.stdout + run.stderr
+    return float(found["gm"]), float(found["ugf"])
+
+
+def test_gm_and_ugf_against_the_sizing(tmp_path):
+    """Gm of the OTA is the gm of one pair side; UGF is Gm over 2 pF and the output."""
+    design = d.Design()
+    gm, ugf = simulate(tmp_path)
+    hand_gm = design.gm(CONDITION)
+    hand_ugf = design.ugf(CONDITION) / (2 * math.pi)
+    print(f"gm {gm * 1e6:.1f} uS against {hand_gm * 1e6:.1f} uS by hand; "
+          f"UGF {ugf / 1e6:.2f} MHz against {hand_ugf / 1e6:.2f} MHz by hand")
+    assert gm == pytest.approx(hand_gm, rel=0.2)
+    assert ugf == pytest.approx(hand_ugf, rel=0.25)
+
+
+def test_missing_schematic_netlist_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(sys.modules[__name__], "ROOT", tmp_path)
+    with pytest.raises(FileNotFoundError, match="gc_ota.spice is missing"):
+        cells()
