@@ -159,6 +159,9 @@ ROW_CELLS = {
                                       variant="wide"),
     "test_mirror_boosted": CascodeMirror(kind="p", w=2.0, l=0.5, cascode_l=0.5, branches=(2, 2),
                                          variant="boosted"),
+    "test_mirror_simple": CascodeMirror(kind="n", w=1.5, l=1.0, branches=(2, 1), variant="simple"),
+    "test_mirror_boosted_bank": CascodeMirror(kind="n", w=2.0, l=0.5, cascode_l=0.5,
+                                              branches=(2, 2), variant="boosted", bank=True),
     "test_switch_tg": Switch(kind="tg", w=2.0, l=0.5, p_w=3.0),
 }
 

@@ -8,7 +8,7 @@ from gallerycells.geometry import Rect, bound, um
 from gallerycells.kit import SizeError
 from gallerycells.views import Mos, Script, subcircuit, symbol
 
-VARIANTS = ("standard", "wide", "boosted")
+VARIANTS = ("standard", "wide", "boosted", "simple")
 
 # Pitch of the vertical metal1 straps beyond the right-hand dummies
 STRAP = 260
@@ -37,19 +37,27 @@ class CascodeMirror(rows.Transistors):
 
     branches gives the fingers of each branch in the mirror row, the input
     first, and cascode_fingers those of the cascode row (the same by default).
-    The variant sets the gates: "standard" ties the mirror gates to the input's
-    middle node and the cascode gates to IN; "wide" ties the mirror gates to IN
-    and takes the cascode gates from the pin VC; "boosted" does the same with a
-    gate pin of each of its two branches (VCIN and VCOUT), for gain boosters.
+    The variant sets the gates. A "standard" mirror ties the mirror gates to
+    the input's middle node and the cascode gates to IN. A "wide" mirror ties
+    the mirror gates to IN and takes the cascode gates from the pin VC. A
+    "boosted" mirror has two branches and a cascode gate pin for each (VC and
+    the drain name, as in VCIN and VCOUT), for gain boosters. A "simple"
+    mirror is the mirror row alone, with the branch drains on its fingers.
+
+    A bank takes the mirror gates from the pin VB and has no input branch, so
+    every branch is an output. With taps, the middle nodes are ports as well,
+    which a boosted mirror always has.
     """
 
     kind: str
     w: float
     l: float
-    cascode_l: float
     branches: tuple
+    cascode_l: float | None = None
     cascode_fingers: tuple = ()
     variant: str = "standard"
+    bank: bool = False
+    taps: bool = False
     spacing: float = 0.5
     clearance: float = 0.5
     kit: str = "sky130"
@@ -59,60 +67,102 @@ class CascodeMirror(rows.Transistors):
             value = getattr(self, name)
             if isinstance(value, list):
                 object.__setattr__(self, name, tuple(value))
-        if not self.cascode_fingers:
-            object.__setattr__(self, "cascode_fingers", self.branches)
         if self.variant not in VARIANTS:
             raise SizeError(f"CascodeMirror: variant {self.variant!r} is not one of {', '.join(VARIANTS)}")
-        for name in ("branches", "cascode_fingers"):
+        for name in ("bank", "taps"):
+            if not isinstance(getattr(self, name), bool):
+                raise SizeError(f"CascodeMirror: {name} = {getattr(self, name)!r} must be true or false")
+
+        # check the options that the variant allows
+        if self.simple:
+            if self.cascode_l is not None or self.cascode_fingers:
+                raise SizeError("CascodeMirror: a simple mirror has no cascode row, so "
+                                "cascode_l and cascode_fingers must not be given")
+            if self.taps:
+                raise SizeError("CascodeMirror: a simple mirror cannot have taps, because "
+                                "its drains are already ports")
+        elif self.cascode_l is None:
+            raise SizeError(f"CascodeMirror: a {self.variant} mirror needs cascode_l, the gate "
+                            f"length of its cascode row")
+        if self.bank and self.variant == "standard":
+            raise SizeError("CascodeMirror: a standard mirror cannot be a bank, because its "
+                            "cascode gates sit on IN")
+
+        # check the finger counts
+        if not self.simple and not self.cascode_fingers:
+            object.__setattr__(self, "cascode_fingers", self.branches)
+        least = 1 if self.bank else 2
+        for name in ("branches",) if self.simple else ("branches", "cascode_fingers"):
             counts = getattr(self, name)
-            if (not isinstance(counts, tuple) or len(counts) < 2
+            if (not isinstance(counts, tuple) or len(counts) < least
                     or any(isinstance(c, bool) or not isinstance(c, int) or c < 1 for c in counts)):
-                raise SizeError(f"CascodeMirror: {name} = {counts!r} must list at least two "
-                                f"branches of at least one finger each")
-        if len(self.cascode_fingers) != len(self.branches):
+                branches = "one branch" if self.bank else "two branches"
+                raise SizeError(f"CascodeMirror: {name} = {counts!r} must list at least "
+                                f"{branches} of at least one finger each")
+        if len(self.cascode_fingers) != len(self.branches) and not self.simple:
             raise SizeError(f"CascodeMirror: cascode_fingers {self.cascode_fingers} must have one "
                             f"count for each of the {len(self.branches)} branches")
         if self.variant == "boosted" and len(self.branches) != 2:
             raise SizeError("CascodeMirror: a boosted mirror has exactly two branches, one "
                             "cascode gate strip above its row and one below")
-        self.check_sizes(["l", "cascode_l"])
+        self.check_sizes(["l"] if self.simple else ["l", "cascode_l"])
+
+    @property
+    def simple(self):
+        return self.variant == "simple"
 
     @property
     def track_count(self):
-        """Tracks of the taller row: the cascode row holds a source and a drain for each branch."""
+        """Tracks of the taller row: a cascode row holds a source and a drain for each branch."""
+        if self.simple:
+            return len(self.branches) + 1
         return 2 * len(self.branches)
 
     @property
     def outputs(self):
-        count = len(self.branches) - 1
+        count = len(self.branches) - (0 if self.bank else 1)
         return ["OUT"] if count == 1 else [f"OUT{k}" for k in range(1, count + 1)]
 
     @property
     def drains(self):
-        """Drain net of each branch at the top of its cascode."""
-        return ["IN"] + self.outputs
+        """Drain net of each branch at the top of its cascode, or of its mirror finger if simple."""
+        return self.outputs if self.bank else ["IN"] + self.outputs
 
     @property
     def middles(self):
         """Net between mirror and cascode of each branch."""
-        return ["X" + name for name in self.drains]
+        return [] if self.simple else ["X" + name for name in self.drains]
+
+    @property
+    def mirror_drains(self):
+        return self.drains if self.simple else self.middles
+
+    @property
+    def mirror_gate(self):
+        if self.bank:
+            return "VB"
+        return self.middles[0] if self.variant == "standard" else "IN"
 
     @property
     def gates(self):
-        return {"standard": [], "wide": ["VC"], "boosted": ["VCIN", "VCOUT"]}[self.variant]
+        """Cascode gate pins."""
+        if self.variant == "boosted":
+            return ["VC" + name for name in self.drains]
+        return ["VC"] if self.variant == "wide" else []
 
     @property
-    def taps(self):
+    def tap_ports(self):
         """Middle nodes that are ports: a booster senses each cascode's source."""
-        return self.middles if self.variant == "boosted" else []
+        return self.middles if self.taps or self.variant == "boosted" else []
 
     @property
     def ports(self):
-        return self.drains + self.taps + self.gates + ["S", self.body]
+        bias = ["VB"] if self.bank else []
+        return self.drains + self.tap_ports + self.gates + bias + ["S", self.body]
 
     @property
     def inputs(self):
-        return ["IN"] + self.gates
+        return (["VB"] if self.bank else ["IN"]) + self.gates
 
     def row(self, counts, length, gates_on_top):
         """Units of one row in placement order, each one finger: (branch or None, parameters)."""
@@ -129,6 +179,8 @@ class CascodeMirror(rows.Transistors):
 
     def cascode_row(self):
         """The cascode row; a boosted mirror has its output's gates at the bottom."""
+        if self.simple:
+            return []
         units = self.row(self.cascode_fingers, self.cascode_l, gates_on_top=True)
         if self.variant != "boosted":
             return units
@@ -152,26 +204,31 @@ class CascodeMirror(rows.Transistors):
         # place the mirror row and stack the cascode row on it
         script.comment("mirror row")
         mirror = place(self.mirror_row(), 0, "M")
-        script.comment("cascode row")
-        below = max(device.diff.y0 - device.bbox.y0 for device in
-                    (devices[probes.index(parameters)] for _, parameters in self.cascode_row()))
-        base = max(unit.bbox.y1 for _, unit in mirror) + gap + below
-        cascode = place(self.cascode_row(), base, "C")
+        cascode = []
+        if not self.simple:
+            script.comment("cascode row")
+            below = max(device.diff.y0 - device.bbox.y0 for device in
+                        (devices[probes.index(parameters)] for _, parameters in self.cascode_row()))
+            base = max(unit.bbox.y1 for _, unit in mirror) + gap + below
+            cascode = place(self.cascode_row(), base, "C")
+        top_row = "cascode" if cascode else "mirror"
 
         # land the stripes on their tracks
         script.comment("tracks")
         tracks = rows.Tracks(self.kit)
         count = len(self.branches)
         low = tracks.heights(mirror[0][1].stripes[0], count + 1)
-        heights = {"mirror": dict(zip(["S"] + self.middles, low)),
-                   "cascode": dict(zip(self.middles + self.drains,
-                                       tracks.heights(cascode[0][1].stripes[0], 2 * count)))}
-        vias = {"mirror": {}, "cascode": {}}
+        heights = {"mirror": dict(zip(["S"] + self.mirror_drains, low))}
+        vias = {"mirror": {}}
+        if cascode:
+            heights["cascode"] = dict(zip(self.middles + self.drains,
+                                          tracks.heights(cascode[0][1].stripes[0], 2 * count)))
+            vias["cascode"] = {}
         for row, placed in (("mirror", mirror), ("cascode", cascode)):
             for branch, unit in placed:
                 for index, bar in enumerate(unit.stripes):
                     if row == "mirror":
-                        net = "S" if branch is None or index % 2 == 0 else self.middles[branch]
+                        net = "S" if branch is None or index % 2 == 0 else self.mirror_drains[branch]
                     elif branch is None:
                         net = self.middles[0]
                     else:
@@ -210,17 +267,21 @@ class CascodeMirror(rows.Transistors):
                   for row, placed in (("mirror", mirror), ("cascode", cascode))}
         mirror_pads = [pad for _, unit in active["mirror"] for pad in unit.bottom_pads]
         mirror_strip = rows.strip(script, mirror_pads)
+        cascode_strips = {}
         if self.variant == "boosted":
+            above, under = self.gates
             cascode_strips = {
-                "VCIN": rows.strip(script, [pad for branch, unit in active["cascode"]
-                                            if branch == 0 for pad in unit.top_pads]),
-                "VCOUT": rows.strip(script, [pad for branch, unit in active["cascode"]
-                                             if branch == 1 for pad in unit.bottom_pads])}
-        else:
+                above: rows.strip(script, [pad for branch, unit in active["cascode"]
+                                           if branch == 0 for pad in unit.top_pads]),
+                under: rows.strip(script, [pad for branch, unit in active["cascode"]
+                                           if branch == 1 for pad in unit.bottom_pads])}
+        elif cascode:
             cascode_pads = [pad for _, unit in active["cascode"] for pad in unit.top_pads]
             cascode_strips = {"VC": rows.strip(script, cascode_pads)}
         for net in self.gates:
             labels[net] = ("metal1", cascode_strips[net])
+        if self.bank:
+            labels["VB"] = ("metal1", mirror_strip)
 
         # Reach each gate strip's strap over the dummy pads on metal2, from a via on its last pad
         def jumper(strip_box, target_row, net, pads):
@@ -237,22 +298,23 @@ class CascodeMirror(rows.Transistors):
             strap(column, y - reach, target + reach)
             vias[target_row].setdefault(net, []).append(via_at(column, target))
 
-        script.comment("gate straps")
-        if self.variant == "standard":
-            jumper(mirror_strip, "mirror", self.middles[0], mirror_pads)
-            jumper(cascode_strips["VC"], "cascode", "IN", cascode_pads)
-        else:
-            jumper(mirror_strip, "cascode", "IN", mirror_pads)
+        if not self.bank:
+            script.comment("gate straps")
+            if self.variant == "standard":
+                jumper(mirror_strip, "mirror", self.middles[0], mirror_pads)
+                jumper(cascode_strips["VC"], "cascode", "IN", cascode_pads)
+            else:
+                jumper(mirror_strip, top_row, "IN", mirror_pads)
 
         # paint the tracks
-        for row in ("mirror", "cascode"):
+        for row in vias:
             for net, row_vias in vias[row].items():
                 box = tracks.paint(script, row_vias)
-                if (row == "mirror" and net in ["S"] + self.taps
-                        or row == "cascode" and net in self.drains):
+                if (row == "mirror" and net in ["S"] + self.tap_ports
+                        or row == top_row and net in self.drains):
                     labels[net] = ("metal2", box)
 
-        # enclose both rows and the straps in one ring
+        # enclose the rows and the straps in one ring
         units = [unit.bbox for _, unit in mirror + cascode]
         inner = bound(units + straps).grown(um(self.clearance))
         ring = rows.ring_around(script, self.kind, inner, self.kit)
@@ -269,30 +331,32 @@ class CascodeMirror(rows.Transistors):
         return script
 
     def netlist(self, cell, generator):
-        mirror_gate = "XIN" if self.variant == "standard" else "IN"
         devices = []
         for branch, parameters in self.mirror_row():
             if branch is None:
                 terminals = ("S", self.body, "S")
                 name = f"MMD{sum(device.name.startswith('MMD') for device in devices) + 1}"
             else:
-                terminals = (self.middles[branch], mirror_gate, "S")
+                terminals = (self.mirror_drains[branch], self.mirror_gate, "S")
                 name = f"MM{len(devices) + 1}"
             devices.append(Mos(name, *terminals, self.body, self.model, self.w, self.l))
         for branch, parameters in self.cascode_row():
             if branch is None:
-                terminals = ("XIN", self.body, "XIN")
+                terminals = (self.middles[0], self.body, self.middles[0])
                 name = f"MCD{sum(device.name.startswith('MCD') for device in devices) + 1}"
             else:
-                gate = {"standard": "IN", "wide": "VC"}.get(self.variant)
                 if self.variant == "boosted":
-                    gate = ("VCIN", "VCOUT")[branch]
+                    gate = self.gates[branch]
+                else:
+                    gate = "IN" if self.variant == "standard" else "VC"
                 terminals = (self.drains[branch], gate, self.middles[branch])
                 name = f"MC{len(devices) + 1}"
             devices.append(Mos(name, *terminals, self.body, self.model, self.w, self.cascode_l))
         ratio = ":".join(str(count) for count in self.branches)
+        form = " bank" if self.bank else ""
+        shape = "mirror" if self.simple else "cascode mirror"
         return subcircuit(cell, self.ports, devices,
-                          f"{cell} {self.variant} {self.kind}-type cascode mirror {ratio}", generator)
+                          f"{cell} {self.variant}{form} {self.kind}-type {shape} {ratio}", generator)
 
     def symbol(self, generator):
         return symbol(self.ports, self.inputs, generator)
