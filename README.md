@@ -12,8 +12,8 @@ primitives, an on-chip quality-factor meter for MEMS resonators (gc_qmeter),
 signed off after layout and extraction.
 
 Five primitives exist today (DiffPair, CascodeMirror, Switch, MimArray and
-GuardRing), and six block cells and eleven size-limit cells are built from
-them. The rest of the Q-meter is listed as open in `signoff/pending`.
+GuardRing), and twenty block cells and thirteen size-limit cells are built
+from them. The rest of the Q-meter is listed as open in `signoff/pending`.
 
 ## Set-up
 
@@ -58,23 +58,39 @@ table and builds each instance that names a cell.
 | gc_clock_pair | gc_clock_comparator (input pair) | DiffPair | NMOS | 2 / 1 | 2 | VSS (P-tap ring) |
 | gc_hold_cap | gc_peak_compare (hold capacitor, 2 pF) | MimArray | MiM | 10.35 / 10.35 | 3 | VSS (P-tap ring) |
 | gc_rect_mirror | gc_peak_compare (rectifier, k = 0.2) | CascodeMirror, wide | NMOS | 2 / 1 | 5 : 1 | VSS (P-tap ring) |
-| gc_ota_load | gc_ota (output mirror) | CascodeMirror, boosted | PMOS | 5 / 1 | 14 : 14, cascodes 7 : 7 | VDD (N-well ring) |
+| gc_ota_load | gc_ota (output mirror) | CascodeMirror, boosted | PMOS | 5 / 1, cascodes 5 / 2 | 14 : 14, cascodes 7 : 7 | VDD (N-well ring) |
+| gc_ota_tail | gc_ota (tail source) | CascodeMirror, simple bank | PMOS | 5 / 2 | 14 | VDD (N-well ring) |
+| gc_ota_bias_p | gc_ota (IBIAS diode) | CascodeMirror, simple | PMOS | 5 / 2 | 2 : 2 | VDD (N-well ring) |
+| gc_ota_vcn | gc_ota (VCN diode) | CascodeMirror, simple | NMOS | 1.5 / 2 | 1 : 1 | VSS (P-tap ring) |
+| gc_ota_vcp | gc_ota (VCP diode) | CascodeMirror, simple | PMOS | 1.5 / 2 | 1 : 1 | VDD (N-well ring) |
+| gc_ota_bias_n | gc_ota (NMOS reference) | CascodeMirror, wide with taps | NMOS | 5 / 2, cascodes 5 / 1 | 2 : 1 : 1 : 2 | VSS (P-tap ring) |
+| gc_ota_bias_pc | gc_ota (PMOS reference) | CascodeMirror, wide with taps | PMOS | 5 / 2, cascodes 5 / 1 | 2 : 1 : 1 | VDD (N-well ring) |
+| gc_ota_fold | gc_ota (folding sinks) | CascodeMirror, boosted bank | NMOS | 5 / 2, cascodes 5 / 1 | 14 : 14, cascodes 4 : 4 | VSS (P-tap ring) |
+| gc_boost_n_pair | gc_ota (NMOS-cascode booster, input pair) | DiffPair | PMOS | 1.25 / 1 | 2 | VDD (N-well ring) |
+| gc_boost_n_fold | gc_ota (NMOS-cascode booster, folding sinks) | CascodeMirror, wide bank with taps | NMOS | 2.5 / 2, cascodes 2.5 / 1 | 2 : 2, cascodes 1 : 1 | VSS (P-tap ring) |
+| gc_boost_n_load | gc_ota (NMOS-cascode booster, PMOS mirror) | CascodeMirror, wide | PMOS | 2.5 / 2, cascodes 2.5 / 1 | 1 : 1 | VDD (N-well ring) |
+| gc_boost_p_pair | gc_ota (PMOS-cascode booster, input pair) | DiffPair | NMOS | 1.25 / 1 | 2 | VSS (P-tap ring) |
+| gc_boost_p_fold | gc_ota (PMOS-cascode booster, folding sources) | CascodeMirror, wide bank with taps | PMOS | 2.5 / 2, cascodes 2.5 / 1 | 2 : 2, cascodes 1 : 1 | VDD (N-well ring) |
+| gc_boost_p_load | gc_ota (PMOS-cascode booster, NMOS mirror) | CascodeMirror, wide | NMOS | 2.5 / 2, cascodes 2.5 / 1 | 1 : 1 | VSS (P-tap ring) |
 | gc_offset_switch | gc_peak_compare (S_in and S_ref) | Switch, tg | NMOS and PMOS | 2 / 0.5 and 4 / 0.5 | 1 | both rings |
 | gc_precharge_switch | gc_peak_compare (HOLD to VPRE) | Switch, tg | NMOS and PMOS | 2 / 0.5 and 4 / 0.5 | 2 | both rings |
 
-The sizes of gc_ota_pair, gc_hold_cap and the two mirrors come from the sizing
-code (see below), and a test holds each mirror cell to the sized device groups
-that it draws. The sizes of gc_clock_pair and of the two switches are still
+The sizes of gc_ota_pair, gc_hold_cap, gc_rect_mirror and gc_ota_load come
+from the sizing code (see below), and a test holds each of these two mirror
+cells to the sized device groups that it draws. The other cells of gc_ota take
+their sizes from the part rows of `blocks/gc_ota/instances.toml`. The sizes of gc_clock_pair and of the two switches are still
 first estimates, because the clock comparator and the switches are not sized
 yet (`gallerycells:part:sizing_clock` and `gallerycells:part:sizing_switches`).
 The offset switch is one cell, placed twice in the block.
 
-Eleven more cells in `cells/` are built and signed off to show that the limits
-of the parameters are clean in DRC and LVS. `cells/size_limits.toml` holds
+Thirteen more cells in `cells/` are built and signed off to show that the
+limits of the parameters are clean in DRC and LVS. `cells/size_limits.toml` holds
 four pairs: both kinds at the least legal W, L, spacing and clearance, a large
 NMOS pair (W/L = 10/4, 8 fingers per side) and a PMOS pair of uneven sizes.
 `cells/mirror_limits.toml` holds a standard PMOS mirror at the least legal
-sizes and an NMOS mirror of three uneven branches with uneven cascodes, and
+sizes, an NMOS mirror of three uneven branches with uneven cascodes, a simple
+NMOS bank of one finger at the least legal sizes and a wide PMOS bank of three
+uneven branches with taps and uneven cascodes, and
 `cells/switch_limits.toml` an NMOS switch at the least legal sizes and a PMOS
 switch of three long fingers, and `cells/mim_limits.toml` three MiM arrays:
 2 x 2 units of the least size at the least spacing, one unit of 2 x 30 um and
@@ -200,33 +216,54 @@ the gate straps sit next to them. Both rows sit in one ring.
 | parameter | meaning | legal values |
 | --- | --- | --- |
 | `kind` | `"n"` or `"p"` | |
-| `w` | finger width of both rows, um | at least 1.63 for two branches, 0.8 um more for each further branch |
-| `l`, `cascode_l` | gate length of the mirror and the cascode row, um | at least 0.5 (poly.13) |
-| `branches` | fingers of each branch in the mirror row, the input first | at least two branches of at least one finger |
+| `w` | finger width of both rows, um | see below |
+| `l`, `cascode_l` | gate length of the mirror and the cascode row, um | at least 0.5 (poly.13), and `cascode_l` is left out only in a simple mirror |
+| `branches` | fingers of each branch in the mirror row, the input first | at least two branches (one in a bank) of at least one finger |
 | `cascode_fingers` | fingers of each branch in the cascode row | as many counts as branches, default `branches` |
-| `variant` | how the gates are tied, see below | `"standard"`, `"wide"` or `"boosted"` |
+| `variant` | how the gates are tied, see below | `"standard"`, `"wide"`, `"boosted"` or `"simple"` |
+| `bank` | mirror gates on the pin VB, every branch an output | `false` (default) or `true`, not with `"standard"` |
+| `taps` | middle nodes as ports | `false` (default) or `true`, not with `"simple"` |
 | `spacing`, `clearance` | as in DiffPair | at least 0.30 and 0.37 |
 
-The least W comes from the cascode row, where the source and the drain of each
-branch need a metal2 track across the fingers.
+The least W comes from the taller row, where each net needs a metal2 track
+across the fingers. The cascode row holds the source and the drain of each
+branch, which gives 1.63 um for two branches, 0.8 um more for each further
+branch and 0.83 um for a bank of one. A simple mirror has S and one drain for each branch, which gives
+0.83 um for one branch and 0.4 um more for each further branch.
 
 | variant | mirror gates | cascode gates | gate ports |
 | --- | --- | --- | --- |
 | `standard` | middle node of the input branch (XIN) | IN | none |
 | `wide` | IN | one bias pin | VC |
-| `boosted` (two branches) | IN | a pin for each branch, the input's strip above the cascode row and the output's below | VCIN, VCOUT, and XIN and XOUT for the boosters to sense |
+| `boosted` (two branches) | IN | a pin for each branch, the first branch's strip above the cascode row and the second's below | VC and the drain name (VCIN and VCOUT), and the middle nodes for the boosters to sense |
+| `simple` | IN | none, as there is no cascode row | none |
+
+A simple mirror is the mirror row alone. Its fingers drain straight onto IN
+and the outputs, and the gate strap runs to the IN track of the mirror row.
+
+A bank has no input branch. Every branch is an output (OUT for one branch, and
+OUT1, OUT2 and so on for more), and the mirror gates take their level from the
+pin VB, which is labelled on the metal1 gate strip below the mirror row. A bank
+can have a single branch. The middle nodes are named after the drains (XOUT1),
+and so are the cascode gate pins of a boosted bank (VCOUT1 and VCOUT2). A
+standard mirror cannot be a bank, because its cascode gates sit on IN.
+
+With `taps`, the middle nodes are ports, labelled on the mirror row's tracks
+(a boosted mirror always has them). The ports follow the order of this table:
 
 | port | layer | connects |
 | --- | --- | --- |
-| IN | metal2 | drain of the input cascode |
-| OUT, or OUT1, OUT2 and so on | metal2 | drain of each output cascode |
-| XIN, XOUT | metal2 | middle node of each branch (boosted only), on the mirror row's tracks |
-| VC, VCIN, VCOUT | metal1 | cascode gates, as the variant gives |
+| IN | metal2 | drain of the input branch (not in a bank) |
+| OUT, or OUT1, OUT2 and so on | metal2 | drain of each output branch |
+| XIN, XOUT and so on | metal2 | middle node of each branch (with taps, and always when boosted), on the mirror row's tracks |
+| VC, or VC and the drain name | metal1 | cascode gates, as the variant gives |
+| VB | metal1 | mirror gates (bank only) |
 | S | metal2 | sources of the mirror row and both of its dummies |
-| VSS or VDD | metal1 | the ring, the body and the gates of all four dummies |
+| VSS or VDD | metal1 | the ring, the body and the gates of all dummies |
 
 The dummies of the mirror row have source and drain on S, and those of the
-cascode row on XIN, each with its gate on the body rail, so LVS compares their
+cascode row on the middle node of the first branch (XIN, or XOUT1 in a bank of
+several branches), each with its gate on the body rail, so LVS compares their
 size as in DiffPair. The block joins S to the rail. The same limits of the LVS
 check hold here: netgen merges the two dummies of a row before it compares
 sizes within 1 %.
