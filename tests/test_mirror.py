@@ -71,7 +71,8 @@ def test_illegal_sizes_are_refused(changes, says):
     ({"variant": "simple", "cascode_l": None, "taps": True}, "cannot have taps"),
     ({"variant": "simple"}, "cascode_l and cascode_fingers must not be given"),
     ({"bank": True, "branches": ()}, "at least one branch"),
-    ({"variant": "simple", "cascode_l": None, "branches": (5,)}, "at least two branches"),
+    ({"variant": "simple", "cascode_l": None, "branches": ()}, "at least one branch"),
+    ({"variant": "wide", "branches": (5,)}, "at least two branches"),
     ({"cascode_l": None}, "needs cascode_l"),
     ({"variant": "boosted", "bank": True, "branches": (2, 1, 1), "w": 3.0}, "exactly two"),
     ({"variant": "standard", "bank": True}, "cannot be a bank"),
@@ -81,6 +82,16 @@ def test_illegal_forms_are_refused(changes, says):
     print(f"{changes}: refused, says {says!r}")
     with pytest.raises(SizeError, match=says):
         mirror(**changes)
+
+
+def test_simple_mirror_of_one_branch_is_a_diode():
+    diode = mirror(kind="p", variant="simple", cascode_l=None, branches=(1,))
+    text = diode.netlist("cell", "test")
+    print(text)
+    assert diode.ports == ["IN", "S", "VDD"]
+    units = [line.split() for line in text.splitlines()
+             if line.startswith("XMM") and not line.startswith("XMMD")]
+    assert [unit[1:4] for unit in units] == [["IN", "IN", "S"]]
 
 
 def test_sizes_at_the_limits_are_taken():

@@ -41,8 +41,11 @@ def test_instance_tables_hold_the_computed_sizes(block, groups):
     ("gc_ota", "bias_p_cell", ("bias_p", "feed_vcn"), None),
     ("gc_ota", "vcn_cell", ("vcn", "vcn"), None),
     ("gc_ota", "vcp_cell", ("vcp", "vcp"), None),
-    ("gc_ota", "bias_n_cell", ("bias_n", "boost_p_tail", "boost_p_tail", "bias_n"),
-     ("bias_n_cascode", "boost_p_tail_cascode", "boost_p_tail_cascode", "bias_n_cascode")),
+    ("gc_ota", "bias_n_cell", ("bias_n", "boost_p_tail", "boost_p_tail", "bias_n", "feed_vsh"),
+     ("bias_n_cascode", "boost_p_tail_cascode", "boost_p_tail_cascode", "bias_n_cascode",
+      "feed_vsh_cascode")),
+    ("gc_ota", "shield_cell", ("shield",), None),
+    ("gc_ota", "vsh_cell", ("vsh",), None),
     ("gc_ota", "bias_pc_cell", ("bias_pc", "boost_n_tail", "boost_n_tail"),
      ("bias_pc_cascode", "boost_n_tail_cascode", "boost_n_tail_cascode")),
     ("gc_ota", "fold_cell", ("sink", "sink"), ("cascode_n", "cascode_n")),
@@ -76,7 +79,7 @@ def test_mirror_cells_draw_the_sized_groups(block, cell, mirror, cascode):
 def test_every_part_of_the_ota_is_drawn_by_a_cell():
     table = instance_table("gc_ota")
     parts = {entry["part"] for entry in table.values() if "part" in entry}
-    drawn = {"tail", "bias_p", "vcn", "vcp", "bias_n", "bias_pc", "fold_n", "load_p",
+    drawn = {"tail", "bias_p", "vcn", "vcp", "bias_n", "bias_pc", "fold_n", "load_p", "shield", "vsh",
              "boost_n_fold", "boost_n_load", "boost_p_fold", "boost_p_load"}
     print(f"parts {sorted(parts)}")
     assert parts == drawn

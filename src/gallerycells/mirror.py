@@ -91,12 +91,13 @@ class CascodeMirror(rows.Transistors):
         # check the finger counts
         if not self.simple and not self.cascode_fingers:
             object.__setattr__(self, "cascode_fingers", self.branches)
-        least = 1 if self.bank else 2
+        # A simple mirror of one branch is a diode, and a bank of one branch a current source
+        least = 1 if self.bank or self.simple else 2
         for name in ("branches",) if self.simple else ("branches", "cascode_fingers"):
             counts = getattr(self, name)
             if (not isinstance(counts, tuple) or len(counts) < least
                     or any(isinstance(c, bool) or not isinstance(c, int) or c < 1 for c in counts)):
-                branches = "one branch" if self.bank else "two branches"
+                branches = "one branch" if least == 1 else "two branches"
                 raise SizeError(f"CascodeMirror: {name} = {counts!r} must list at least "
                                 f"{branches} of at least one finger each")
         if len(self.cascode_fingers) != len(self.branches) and not self.simple:

@@ -95,6 +95,7 @@ PAIR_CURRENT = 35e-6
 CASCODE_CURRENT = 35e-6
 BOOSTER_PAIR = 2.5e-6
 BOOSTER_BRANCH = 2.5e-6
+SHIELD_BIAS = 5e-6
 
 
 def booster(side, tail_part):
@@ -139,6 +140,12 @@ OTA = (
           part="vcp", count=2),
     Group("bias_n", "nfet", 2.0, 5.0, 2, IBIAS,
           "NMOS reference VBN and the feed of the PMOS reference", part="bias_n", count=2),
+    Group("feed_vsh", "nfet", 2.0, 5.0, 1, SHIELD_BIAS, "feed of the VSH diode stack",
+          part="bias_n"),
+    Group("feed_vsh_cascode", "nfet", 1.0, 5.0, 1, SHIELD_BIAS, "cascode of the VSH feed",
+          part="bias_n"),
+    Group("vsh", "pfet", 1.0, 2.5, 1, SHIELD_BIAS,
+          "VSH diodes, three in series from VDD, each in its own well", part="vsh", count=3),
     Group("bias_n_cascode", "nfet", 1.0, 5.0, 2, IBIAS,
           "cascodes of the NMOS reference; REFN at the source of the first", part="bias_n",
           count=2),
@@ -148,7 +155,9 @@ OTA = (
     Group("sink", "nfet", 2.0, 5.0, 14, PAIR_CURRENT + CASCODE_CURRENT, "folding sinks, each",
           part="fold_n", count=2),
     Group("cascode_n", "nfet", 1.0, 5.0, 4, CASCODE_CURRENT, "NMOS cascodes, each", part="fold_n", count=2),
-    Group("cascode_p", "pfet", 2.0, 5.0, 7, CASCODE_CURRENT, "PMOS cascodes, each", part="load_p", count=2),
+    Group("cascode_p", "pfet", 1.0, 5.0, 7, CASCODE_CURRENT, "PMOS cascodes, each", part="load_p", count=2),
+    Group("shield", "pfet", 1.0, 5.0, 7, CASCODE_CURRENT,
+          "PMOS shield cascode under the output's boosted cascode, gate on VSH", part="shield"),
     Group("source_p", "pfet", 1.0, 5.0, 14, CASCODE_CURRENT, "PMOS output mirror, each",
           part="load_p", count=2),
     *booster("n", tail_part="bias_pc"),
@@ -205,8 +214,8 @@ class Design:
         return self.gm(condition) / (C_LOAD + self.output_capacitance(condition))
 
     def output_capacitance(self, condition):
-        """Own capacitance of the OTA output: both cascode drains."""
-        return self.point("cascode_n", condition)["cdd"] + self.point("cascode_p", condition)["cdd"]
+        """Own capacitance of the OTA output: the drains of the NMOS cascode and the shield."""
+        return self.point("cascode_n", condition)["cdd"] + self.point("shield", condition)["cdd"]
 
     def booster_gain(self, condition, side):
         """Folded-cascode booster, not boosted itself."""
@@ -251,7 +260,8 @@ class Design:
         tail = self.ota["tail"].current
         cascodes = 2 * self.ota["cascode_p"].current
         bias = self.ota["bias_p"].current + self.ota["feed_vcn"].current \
-            + self.ota["vcp"].count * self.ota["vcp"].current + self.ota["bias_pc"].current
+            + self.ota["vcp"].count * self.ota["vcp"].current + self.ota["bias_pc"].current \
+            + self.ota["vsh"].current
         boosters = 2 * (self.ota["boost_n_tail"].current + 2 * self.ota["boost_n_mirror"].current
                         + 2 * self.ota["boost_p_fold"].current)
         return tail + cascodes + bias + boosters
