@@ -3,7 +3,7 @@
 * The output is held at each in-circuit level by DC feedback through a large
 * inductor, with a DC source in series that sets the level, while the input
 * common mode sits at VTH1 or VTH2. The inductor and the 1 F capacitor at INN
-* open the loop above about 0.2 mHz.
+* open the loop above about 5 uHz.
 
 vdd VDD 0 {vdd} ac 0
 ibias IBIAS 0 10u

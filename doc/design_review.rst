@@ -6,7 +6,8 @@ fault. Rows R1 to R14 are the findings of the design review of the plan. Rows
 C1 to C5 are the second reading of the plan, cases 1 to 5, and each of them is
 the same fault as one or two R rows, which its fix column names. Row L1 is
 a finding of a random draw of layout faults over the built pairs, and its
-fix is in the DiffPair primitive rather than in the plan. Read a row
+fix is in the DiffPair primitive rather than in the plan. Row O1 is a finding
+of the first ``ota_ac`` runs on the gc_ota schematic. Read a row
 from left to right: the failing case, its severity in the words of the design
 review of the plan, the fix that the architecture plan now holds, and the test
 or run that must show the fault gone. Where a later finding broke an earlier
@@ -14,14 +15,16 @@ fix (R10, R11 and R13), the earlier row names the row that replaces it.
 
 The five primitives of the library and the sizing are built today. These are
 DiffPair, CascodeMirror, Switch, MimArray and GuardRing, with the cells of the
-block tables (the pairs ``gc_ota_pair`` and ``gc_clock_pair``, the mirrors
-``gc_rect_mirror`` and ``gc_ota_load``, the switches ``gc_offset_switch`` and
+block tables (every device group of gc_ota, the pair ``gc_clock_pair``, the
+rectifier mirror ``gc_rect_mirror``, the switches ``gc_offset_switch`` and
 ``gc_precharge_switch`` and the hold capacitor ``gc_hold_cap``) and the cells
-at the limits of the parameters. ``signoff run signoff/gc_qmeter.toml``
-checks them for DRC, LVS and extraction and runs five planted faults
+at the limits of the parameters. The schematic of gc_ota and its ``ota_ac``
+testbench are built, and its layout is not. ``signoff run
+signoff/gc_qmeter.toml`` checks the cells for DRC, LVS and extraction, runs
+``ota_ac`` on the gc_ota schematic and runs six planted faults
 (``pair_spacing`` caught by DRC, ``dummy_width``, ``mirror_dummy_width`` and
-``switch_dummy_width`` caught by LVS, and ``ring_deleted`` caught by the ring
-check). ``gallerycells.sizing`` (``make sizing``) has checks of the fixes of
+``switch_dummy_width`` caught by LVS, ``ring_deleted`` caught by the ring
+check and ``tail_quarter`` caught by the ``ota_ugf`` row). ``gallerycells.sizing`` (``make sizing``) has checks of the fixes of
 R1, R3, R4, R8, R9 and R11 with their own tests. The sizing tests
 cover the arithmetic of a fix, never the bench run that the row asks for. When a row says "not built yet", you will find its keys in
 ``signoff/pending``, which CI prints, and the row stays open until the planned
@@ -51,9 +54,17 @@ run exists and passes.
        ``tests/test_sizing_budgets.py`` (a level just inside and just past the
        window, the closest level picked in both orders, garbled levels), and
        ``make sizing`` shows the rectifier levels and the buffer trip 0.456 V
-       inside the window at 3.0 V, ss, -40 C. The bench is not built yet
-       (``gc_qmeter:spec:ota_dc_gain``). It is planned as ``ota_ac`` at
-       ``ss_3v0_hot`` with ``--at vdd=3.0,temp=-40`` at VTH1.
+       inside the window at 3.0 V, ss, -40 C. ``ota_ac`` holds the output at
+       the three in-circuit levels with VTH1 and VTH2 at every corner and
+       ``at`` point, on the schematic while gc_ota has no layout. At
+       ``ss_3v0_hot`` with 3.0 V and -40 C it gave 130.1 dB as its lowest
+       gain (``signoff sim signoff/gc_qmeter.toml ota_ac --schematic``,
+       commit 5250cd6). The operating point of that run's deck at VTH1 and
+       the lowest level (output 0.889 V) has every device of the output path
+       in saturation: sink VDS 0.257 V against VDSAT 0.134 V, NMOS cascode
+       0.632 V against 0.124 V, top source 0.435 V against 0.127 V, PMOS
+       cascode 0.881 V against 0.177 V and shield 0.793 V against 0.193 V.
+       The row stays in ``signoff/pending`` until the layout is extracted.
    * - R2
      - The ``swapped_phases`` fault had no switch to swap, because the hold
        capacitor stays on OTA P in both phases. Swapping PHI by hand broke the
@@ -341,3 +352,19 @@ run exists and passes.
        case written. netgen merges both dummies before comparing within 1 %,
        so one dummy less than about 2 % off passes, and equal and opposite
        errors in the two dummies cancel.
+   * - O1
+     - The first gc_ota schematic had only the boosted PMOS cascode between
+       the load's output node and OUT, with L = 2 um. At 5.5 V that cascode
+       carries more than 3.5 V, and the kit's 2 um PMOS model shows a large
+       substrate current (1.09 uA of 7.1 uA at VDS = 3.6 V, ss, 27 C), which
+       no booster cancels. ``ota_ac`` gave 36.6 dB at ``ss_3v0_hot``, 5.5 V,
+       and 66.9 dB with L = 1 um.
+     - binding row fails
+     - A shield cascode (``gc_ota_shield``) sits under the boosted cascode
+       with its gate on VSH, three PMOS diode drops below VDD, so the two
+       cascodes share the drop at 5.5 V and the shield works in triode at
+       3.0 V. The PMOS cascodes are 1 um long.
+     - ``ota_ac`` at every corner and ``at`` point on the schematic: lowest
+       gain 92.6 dB at ``sf_3v0_cold``, 5.5 V, 125 C (``signoff sim
+       signoff/gc_qmeter.toml ota_ac --schematic``, commit 5250cd6), and
+       ``signoff run`` in CI.

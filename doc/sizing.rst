@@ -13,7 +13,7 @@ code gives it. Run it from the repository root:
 
 ``make sizing`` ends with ``sizing: every check met`` and exit code 0, or with
 ``sizing: a check is NOT MET`` and exit code 1. CI runs both targets. Every
-figure on this page was printed by ``make sizing`` on commit bf0f912, unless
+figure on this page was printed by ``make sizing`` on commit 5250cd6, unless
 the text names another command. The limits that the checks use (20 MHz,
 80 dB, 2 %, 0.3 % and 2 mV) are read from the specification copies in
 ``signoff/``. Nothing on this page repeats them as a limit of its own.
@@ -61,12 +61,12 @@ from 3.0 V to 5.5 V.
        node's own capacitance
      - gm = 2 pi UGF C
    * - supply current
-     - 192 uA of static OTA current, 2.5 uA of rectifier bias, and up to
+     - 235 uA of static OTA current, 2.5 uA of rectifier bias, and up to
        31.1 uA through the rectifier in track, against 1.5 mA for the whole
        gc_qmeter
      - sum of branch currents
    * - area
-     - 1136 um2 of gate area in the OTA and the rectifier, against
+     - 1296 um2 of gate area in the OTA and the rectifier, against
        60000 um2 for the bounding box of gc_qmeter
      - sum of W L over every device
 
@@ -192,7 +192,9 @@ hold. That figure comes from a search over L = 1, 2 and 4 um and 0.2 to
 
 The single-ended output is taken from a PMOS output mirror on top. All
 currents are set from IBIAS (10 uA) through a PMOS diode, so they do not move
-with the corner.
+with the corner. The bias network, the references that the boosters compare
+with and the shield cascode under the output are described in
+``doc/gc_ota.rst``.
 
 .. list-table:: gc_ota, operating point at tt, 27 C, 5.0 V
    :header-rows: 1
@@ -215,12 +217,24 @@ with the corner.
      - 14
      - 70 uA
      - twice the pair current, seven times bias_p
-   * - bias_p, bias_n
-     - PMOS, NMOS
+   * - bias_p, bias_n, bias_pc
+     - PMOS, NMOS, PMOS
      - 10/2
      - 2
      - 10 uA
-     - IBIAS
+     - IBIAS, passed along the bias chain
+   * - vcn, vcp
+     - NMOS, PMOS
+     - 1.5/2
+     - 1
+     - 10 uA
+     - a diode drop above a cascode's VGS, so that REFN sits near 0.3 V
+   * - vsh
+     - PMOS
+     - 2.5/1
+     - 1, three in series
+     - 5 uA
+     - about 1.27 V a diode, so that VSH halves the PMOS drop at 5.5 V
    * - sink
      - NMOS
      - 70/2
@@ -233,12 +247,13 @@ with the corner.
      - 4
      - 35 uA
      - folding pole at least three times the UGF
-   * - cascode_p
+   * - cascode_p, shield
      - PMOS
      - 35/1
      - 7
      - 35 uA
-     - same
+     - same; L = 1 um, because the 2 um model bin shows a large substrate
+       current
    * - source_p
      - PMOS
      - 70/1
@@ -248,27 +263,23 @@ with the corner.
    * - boosters
      - both
      - 2.5/1 to 10/2
-     - 1 to 4
-     - 2 uA a branch, 4 uA tail
+     - 1 to 2
+     - 2.5 uA a branch, 5 uA tail
      - UGF between the OTA's UGF and its folding pole
 
-The exact rows, each booster's six groups included, are in
-``blocks/gc_ota/instances.toml``. Each row gives the primitive that will draw
-it, the part (the primitive instance) that it belongs to, the count of its
-devices in the block and the size of one device. A test holds every row of both instance
-tables equal to the groups of ``gallerycells.sizing.design``, so a size is
-changed in the code and then copied to the table. The input pair is built
-today as ``gc_ota_pair`` (DiffPair, 14 fingers of 5/1 a side). The other rows
-are sizing rows, which the build reads but does not draw. A built cell that
-draws some of them is a row of its own with a cell name, and a test holds it
-to the groups that it draws. ``gc_ota_load`` draws the groups of part
-``load_p`` (a boosted PMOS CascodeMirror) and ``gc_rect_mirror`` those of the
-rectifier (a wide-swing NMOS CascodeMirror). The other parts of the OTA (the
-sinks with their cascodes, the bias network and the boosters) are not drawn
-yet.
+The exact rows, each booster's groups included, are in
+``blocks/gc_ota/instances.toml``. Each sizing row gives the primitive that
+draws it, the part (the primitive instance) that it belongs to, the count of
+its devices in the block and the size of one device. A test holds every row of
+both instance tables equal to the groups of ``gallerycells.sizing.design``, so
+a size is changed in the code and then copied to the table. Sizing rows are
+read by the build but not drawn. Each part is drawn by a cell row of its own
+(``gc_ota_tail``, ``gc_ota_fold``, ``gc_boost_n_fold`` and so on), a test
+holds each cell to the groups that it draws, and a second test holds that
+every part of the OTA has a cell. ``xschem/gc_ota.sch`` places these cells.
 
-The static current of the OTA is 192 uA: 70 uA of tail, 70 uA of cascode
-branches, 20 uA of bias diodes and 32 uA for the four boosters.
+The static current of the OTA is 235 uA: 70 uA of tail, 70 uA of cascode
+branches, 55 uA for the bias chain and 40 uA for the four boosters.
 
 The rectifier is a wide-swing NMOS cascode mirror that divides by five
 (k = 0.2). Its unit is 2/1 um. The input has five units, the output one, and
@@ -296,7 +307,7 @@ worst, and garbled input, which must fail). The design check evaluates it at
 all 31 conditions of the tables and reports the condition with the least
 margin.
 
-.. list-table:: Checks, as printed by make sizing on commit bf0f912
+.. list-table:: Checks, as printed by make sizing on commit 5250cd6
    :header-rows: 1
 
    * - check
@@ -308,7 +319,7 @@ margin.
      - 350 uS (255 uS gives 20 MHz into 2 pF and the output's own 32 fF)
      - ss, 125 C, 3.0 V
    * - OTA DC gain estimate
-     - 165 dB
+     - 166.5 dB
      - 80 dB
      - ff, 125 C, 3.0 V
    * - input common mode reached
@@ -316,19 +327,19 @@ margin.
      - VTH2 = 1.224 V
      - ss, -40 C, 3.0 V
    * - booster output level
-     - 0.72 V of margin
+     - 0.64 V of margin
      - 0 V
-     - sf, 125 C, 5.5 V
+     - fs, 125 C, 3.0 V
    * - sinks and sources saturated at 0.3 V
      - 0.043 V of margin
      - 0 V
      - ss, 125 C, 3.0 V
    * - folding pole over UGF
-     - 11.5
+     - 11.1
      - 3
      - fs, 125 C, 3.0 V
    * - booster UGF window
-     - 1.61
+     - 2.26
      - 1
      - fs, 125 C, 5.5 V
    * - R1 output swing

@@ -12,7 +12,7 @@ primitives, an on-chip quality-factor meter for MEMS resonators (gc_qmeter),
 signed off after layout and extraction.
 
 Five primitives exist today (DiffPair, CascodeMirror, Switch, MimArray and
-GuardRing), and twenty block cells and thirteen size-limit cells are built
+GuardRing), and twenty-two block cells and thirteen size-limit cells are built
 from them. The rest of the Q-meter is listed as open in `signoff/pending`.
 
 ## Set-up
@@ -58,28 +58,29 @@ table and builds each instance that names a cell.
 | gc_clock_pair | gc_clock_comparator (input pair) | DiffPair | NMOS | 2 / 1 | 2 | VSS (P-tap ring) |
 | gc_hold_cap | gc_peak_compare (hold capacitor, 2 pF) | MimArray | MiM | 10.35 / 10.35 | 3 | VSS (P-tap ring) |
 | gc_rect_mirror | gc_peak_compare (rectifier, k = 0.2) | CascodeMirror, wide | NMOS | 2 / 1 | 5 : 1 | VSS (P-tap ring) |
-| gc_ota_load | gc_ota (output mirror) | CascodeMirror, boosted | PMOS | 5 / 1, cascodes 5 / 2 | 14 : 14, cascodes 7 : 7 | VDD (N-well ring) |
+| gc_ota_load | gc_ota (output mirror) | CascodeMirror, boosted | PMOS | 5 / 1 | 14 : 14, cascodes 7 : 7 | VDD (N-well ring) |
+| gc_ota_shield | gc_ota (shield cascode under the output) | CascodeMirror, simple bank | PMOS | 5 / 1 | 7 | VDD (N-well ring) |
+| gc_ota_vsh | gc_ota (one of three VSH diodes) | CascodeMirror, simple | PMOS | 2.5 / 1 | 1 | its own N-well ring, joined to its source in gc_ota |
 | gc_ota_tail | gc_ota (tail source) | CascodeMirror, simple bank | PMOS | 5 / 2 | 14 | VDD (N-well ring) |
 | gc_ota_bias_p | gc_ota (IBIAS diode) | CascodeMirror, simple | PMOS | 5 / 2 | 2 : 2 | VDD (N-well ring) |
 | gc_ota_vcn | gc_ota (VCN diode) | CascodeMirror, simple | NMOS | 1.5 / 2 | 1 : 1 | VSS (P-tap ring) |
 | gc_ota_vcp | gc_ota (VCP diode) | CascodeMirror, simple | PMOS | 1.5 / 2 | 1 : 1 | VDD (N-well ring) |
-| gc_ota_bias_n | gc_ota (NMOS reference) | CascodeMirror, wide with taps | NMOS | 5 / 2, cascodes 5 / 1 | 2 : 1 : 1 : 2 | VSS (P-tap ring) |
+| gc_ota_bias_n | gc_ota (NMOS reference) | CascodeMirror, wide with taps | NMOS | 5 / 2, cascodes 5 / 1 | 2 : 1 : 1 : 2 : 1 | VSS (P-tap ring) |
 | gc_ota_bias_pc | gc_ota (PMOS reference) | CascodeMirror, wide with taps | PMOS | 5 / 2, cascodes 5 / 1 | 2 : 1 : 1 | VDD (N-well ring) |
 | gc_ota_fold | gc_ota (folding sinks) | CascodeMirror, boosted bank | NMOS | 5 / 2, cascodes 5 / 1 | 14 : 14, cascodes 4 : 4 | VSS (P-tap ring) |
-| gc_boost_n_pair | gc_ota (NMOS-cascode booster, input pair) | DiffPair | PMOS | 1.25 / 1 | 2 | VDD (N-well ring) |
+| gc_boost_n_pair | gc_ota (NMOS-cascode booster, input pair) | DiffPair | PMOS | 2.5 / 1 | 2 | VDD (N-well ring) |
 | gc_boost_n_fold | gc_ota (NMOS-cascode booster, folding sinks) | CascodeMirror, wide bank with taps | NMOS | 2.5 / 2, cascodes 2.5 / 1 | 2 : 2, cascodes 1 : 1 | VSS (P-tap ring) |
 | gc_boost_n_load | gc_ota (NMOS-cascode booster, PMOS mirror) | CascodeMirror, wide | PMOS | 2.5 / 2, cascodes 2.5 / 1 | 1 : 1 | VDD (N-well ring) |
-| gc_boost_p_pair | gc_ota (PMOS-cascode booster, input pair) | DiffPair | NMOS | 1.25 / 1 | 2 | VSS (P-tap ring) |
+| gc_boost_p_pair | gc_ota (PMOS-cascode booster, input pair) | DiffPair | NMOS | 2.5 / 1 | 2 | VSS (P-tap ring) |
 | gc_boost_p_fold | gc_ota (PMOS-cascode booster, folding sources) | CascodeMirror, wide bank with taps | PMOS | 2.5 / 2, cascodes 2.5 / 1 | 2 : 2, cascodes 1 : 1 | VDD (N-well ring) |
 | gc_boost_p_load | gc_ota (PMOS-cascode booster, NMOS mirror) | CascodeMirror, wide | NMOS | 2.5 / 2, cascodes 2.5 / 1 | 1 : 1 | VSS (P-tap ring) |
 | gc_offset_switch | gc_peak_compare (S_in and S_ref) | Switch, tg | NMOS and PMOS | 2 / 0.5 and 4 / 0.5 | 1 | both rings |
 | gc_precharge_switch | gc_peak_compare (HOLD to VPRE) | Switch, tg | NMOS and PMOS | 2 / 0.5 and 4 / 0.5 | 2 | both rings |
 
-The sizes of gc_ota_pair, gc_hold_cap, gc_rect_mirror and gc_ota_load come
-from the sizing code (see below), and a test holds each of these two mirror
-cells to the sized device groups that it draws. The other cells of gc_ota take
-their sizes from the part rows of `blocks/gc_ota/instances.toml`. The sizes of gc_clock_pair and of the two switches are still
-first estimates, because the clock comparator and the switches are not sized
+The sizes of gc_hold_cap and of every cell of gc_ota and gc_peak_compare's
+rectifier come from the sizing code (see below), and a test holds each mirror
+cell to the sized device groups that it draws. The sizes of gc_clock_pair and
+of the two switches are still first estimates, because the clock comparator and the switches are not sized
 yet (`gallerycells:part:sizing_clock` and `gallerycells:part:sizing_switches`).
 The offset switch is one cell, placed twice in the block.
 
@@ -218,7 +219,7 @@ the gate straps sit next to them. Both rows sit in one ring.
 | `kind` | `"n"` or `"p"` | |
 | `w` | finger width of both rows, um | see below |
 | `l`, `cascode_l` | gate length of the mirror and the cascode row, um | at least 0.5 (poly.13), and `cascode_l` is left out only in a simple mirror |
-| `branches` | fingers of each branch in the mirror row, the input first | at least two branches (one in a bank) of at least one finger |
+| `branches` | fingers of each branch in the mirror row, the input first | at least two branches (one in a bank or a simple mirror, which is then a diode) of at least one finger |
 | `cascode_fingers` | fingers of each branch in the cascode row | as many counts as branches, default `branches` |
 | `variant` | how the gates are tied, see below | `"standard"`, `"wide"`, `"boosted"` or `"simple"` |
 | `bank` | mirror gates on the pin VB, every branch an output | `false` (default) or `true`, not with `"standard"` |
@@ -436,9 +437,22 @@ copied into the instance tables, and a test holds the tables to the code.
 `doc/sizing.rst` is the user guide, with every figure and the command that
 made it.
 
-Rows of the instance tables may name a primitive of the plan that is not
-written yet (CascodeMirror, Switch). Such a row carries sizes only,
-and the build refuses it if it names a cell.
+A row of an instance table that names a part is a sizing row. It carries
+sizes only, the build reads it but does not draw it, and the build refuses it
+if it also names a cell.
+
+## gc_ota
+
+gc_ota, the gain-boosted folded-cascode OTA, is drawn in xschem from the
+primitive symbols (`xschem/gc_ota.sch`). `make schematics` netlists it into
+`build/spice/gc_ota.spice` with the committed symbols of `xschem/primitives/`.
+Its layout is not drawn yet, so `signoff/gc_qmeter.toml` lists it with an
+empty layout and the binding rows `ota_dc_gain` and `ota_ugf` are measured on
+the schematic by the `ota_ac` testbench (`benches/ota_ac.spice`). On commit
+5250cd6 the schematic meets both rows at all 45 points of the corners and the
+`at` grid: 92.6 dB and 26.8 MHz at the worst points (`signoff sim
+signoff/gc_qmeter.toml ota_ac --schematic`). `doc/gc_ota.rst` describes the
+circuit, the testbench and every figure.
 
 ## Verification
 
@@ -450,7 +464,7 @@ device tables in `tables/` to the ones that `make tables` just swept. After a
 change to a primitive, run `make symbols`, and after a change to the sweep,
 run `make device-tables`, then commit the result.
 
-Five planted faults are run on every build, each a patch in `tests/faults/`
+Six planted faults are run on every build, each a patch in `tests/faults/`
 that a copy of the project takes before it is built again:
 
 | fault | what the patch does | caught by |
@@ -460,9 +474,10 @@ that a copy of the project takes before it is built again:
 | `mirror_dummy_width` | draws the left dummy of both rows of every mirror at 0.9 W | LVS |
 | `switch_dummy_width` | draws the A-side dummy of every switch at 0.9 of its half width | LVS |
 | `ring_deleted` | leaves out the guard ring of gc_clock_pair | the ring check (`make rings`) |
+| `tail_quarter` | draws the tail of gc_ota at a quarter of its width in the instance table | the `ota_ugf` row |
 
 `.ci/run` installs what it uses, checks that the tools are present, builds
-the cells, runs `make wiring` and `make rings`, builds the device tables, runs `make test`, `make sizing` and
+the cells, netlists the schematics, runs `make wiring` and `make rings`, builds the device tables, runs `make test`, `make sizing` and
 `signoff run` whole, and prints the open items and the wall time of each
 step. The step times are kept in
 `doc/ci_budget.rst`, and the findings of the design review of the plan with
