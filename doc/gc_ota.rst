@@ -220,6 +220,47 @@ transistors (fast devices with high resistance and capacitance, and the
 reverse) changes nothing on a schematic, which holds no passive and no wiring.
 It waits for the layout and is listed in ``signoff/pending``.
 
+Power-up
+--------
+
+The bias chain has no loop, but a gain-boosted OTA can still settle with a
+booster stuck at a rail. The OTA was therefore powered up once outside CI, as
+a unity-gain follower with 2 pF on OUT, VDD and the input ramped from 0 V in
+10 us, at four points of the grid. The decks took the models and options of
+the ``ota_ac`` decks that signoff wrote on commit 80d1c57. At 60 us each
+booster had settled with its sensed node at its reference:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - OUT (input at VTH2)
+     - FA against REFN
+     - PA against REFP
+     - VSH
+   * - tt, 27 C, 5.0 V
+     - 2.041 V
+     - 0.3146 V, 0.3140 V
+     - 4.4724 V, 4.4727 V
+     - 1.12 V
+   * - ss, -40 C, 3.0 V
+     - 1.224 V
+     - 0.2572 V, 0.2571 V
+     - 2.5643 V, 2.5643 V
+     - 0.0001 V
+   * - ff, 125 C, 5.5 V
+     - 2.249 V
+     - 0.3848 V, 0.3833 V
+     - 4.8887 V, 4.8895 V
+     - 2.05 V
+   * - sf, 125 C, 5.5 V
+     - 2.247 V
+     - 0.3984 V, 0.3972 V
+     - 4.8694 V, 4.8700 V
+     - 1.65 V
+
+This is one ramp at four points, not a proof that no other state exists.
+
 Hand calculation
 ----------------
 

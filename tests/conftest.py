@@ -1,6 +1,8 @@
 """Shared fixtures"""
 
 import re
+import shutil
+import subprocess
 
 import pytest
 
@@ -35,3 +37,23 @@ def limit():
             make(**{name: illegal})
 
     return check
+
+
+@pytest.fixture
+def spice_figures(tmp_path):
+    """Return a function that runs a deck in ngspice and reads the named "name = value" lines."""
+
+    def run(text, names, timeout=300):
+        if shutil.which("ngspice") is None:
+            pytest.fail("ngspice is not on PATH")
+        deck = tmp_path / "deck.spice"
+        deck.write_text(text)
+        print(f"running {text.splitlines()[0][2:]} in ngspice")
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                              text=True, timeout=timeout)
+        found = dict(line.split(" = ") for line in done.stdout.splitlines()
+                     if line.split(" = ")[0] in names)
+        assert set(found) == set(names), done.stdout + done.stderr
+        return {name: float(value) for name, value in found.items()}
+
+    return run

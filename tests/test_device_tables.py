@@ -1,7 +1,5 @@
 """Device tables"""
 
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -43,21 +41,13 @@ def test_gm_by_hand(nfet):
     assert point["gm_id"] == pytest.approx(hand, rel=0.10)
 
 
-def test_gm_and_gate_capacitance_by_a_second_simulation(nfet, tmp_path):
+def test_gm_and_gate_capacitance_by_a_second_simulation(nfet, spice_figures):
     """An AC run of one device at the table's bias point gives the same gm and Cgg."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
     point = nfet.lookup("tt", 27, 5.0, 1.0, 1.0)
-    deck = tmp_path / "point.spice"
-    deck.write_text(f"* AC point of the nfet table\n.lib \"{t.library()}\" tt\n"
-                    f".param vgs={point['vgs']:.6f}\n.include {CASE}\n.end\n")
-    print("running the AC point in ngspice")
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=120)
-    found = dict(line.split(" = ") for line in run.stdout.splitlines()
-                 if line.split(" = ")[0] in ("id", "gm", "cgg"))
-    assert set(found) == {"id", "gm", "cgg"}, run.stdout + run.stderr
-    current, gm, cgg = (abs(float(found[name])) for name in ("id", "gm", "cgg"))
+    found = spice_figures(f"* AC point of the nfet table\n.lib \"{t.library()}\" tt\n"
+                          f".param vgs={point['vgs']:.6f}\n.include {CASE}\n.end\n",
+                          ("id", "gm", "cgg"), timeout=120)
+    current, gm, cgg = (abs(found[name]) for name in ("id", "gm", "cgg"))
     print(f"id {current * 1e6:.3f} uA, gm {gm * 1e6:.2f} uS, cgg {cgg * 1e15:.2f} fF")
     assert current == pytest.approx(5e-6, rel=0.01)
     assert gm == pytest.approx(point["gm_id"] * current, rel=0.02)

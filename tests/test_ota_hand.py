@@ -1,7 +1,6 @@
 """gc_ota against the hand calculation"""
 
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -28,24 +27,13 @@ def cells():
     return files
 
 
-def simulate(tmp_path):
-    includes = "".join(f".include {path}\n" for path in cells())
-    deck = tmp_path / "deck.spice"
-    deck.write_text(f"* gc_ota at tt, 27 C, 5.0 V\n.lib \"{library()}\" tt\n{includes}"
-                    f".param vdd=5.0\n.include {CASE}\n.end\n")
-    print("running gc_ota at one point in ngspice")
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=300)
-    found = dict(line.split(" = ") for line in run.stdout.splitlines()
-                 if line.split(" = ")[0] in ("gm", "ugf"))
-    assert set(found) == {"gm", "ugf"}, run.stdout + run.stderr
-    return float(found["gm"]), float(found["ugf"])
-
-
-def test_gm_and_ugf_against_the_sizing(tmp_path):
+def test_gm_and_ugf_against_the_sizing(spice_figures):
     """Gm of the OTA is the gm of one pair side; UGF is Gm over 2 pF and the output."""
     design = d.Design()
-    gm, ugf = simulate(tmp_path)
+    includes = "".join(f".include {path}\n" for path in cells())
+    found = spice_figures(f"* gc_ota at tt, 27 C, 5.0 V\n.lib \"{library()}\" tt\n{includes}"
+                          f".param vdd=5.0\n.include {CASE}\n.end\n", ("gm", "ugf"))
+    gm, ugf = found["gm"], found["ugf"]
     hand_gm = design.gm(CONDITION)
     hand_ugf = design.ugf(CONDITION) / (2 * math.pi)
     print(f"gm {gm * 1e6:.1f} uS against {hand_gm * 1e6:.1f} uS by hand; "
