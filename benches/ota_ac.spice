@@ -31,8 +31,8 @@ vtrip LEVEL RIN 0
 set num_threads=1
 
 * Keep figures in control variables, because each analysis starts a new plot
-op
-set supply = "$&v(vdd)"
+let supply_level = @vdd[dc]
+set supply = "$&supply_level"
 set lowest_gain = 1e9
 set lowest_ugf = 1e9
 set lowest_psrr = 1e9
@@ -56,11 +56,6 @@ foreach fraction 0.05 0.408
     alter vinp ac = 1
     alter vdd ac = 0
 
-    * report where the output sits
-    op
-    let output = v(out)
-    echo "threshold $threshold V, rectifier $current A, step $step V: output $&output V"
-
     * gain and unity-gain frequency
     ac dec 10 1 1e9
     let gain = db(v(out))
@@ -75,6 +70,7 @@ foreach fraction 0.05 0.408
       set lowest_ugf = "$&ugf"
     end
     set gain100k = "$&g100k"
+    echo "threshold $threshold V, rectifier $current A, step $step V: gain $&g0 dB, UGF $&ugf MHz"
 
     * gain from the supply at 100 kHz
     alter vinp ac = 0

@@ -150,7 +150,7 @@ levels come from ``gc_rect_mirror`` itself, fed from a current source:
 * the rectifier input at 31.1 uA, the steepest slope at 5.5 V (track),
 * 0.3 V above the first level, where the output buffer trips (compare).
 
-Each of the six combinations is one operating point and two AC runs. The DC
+Each of the six combinations is two AC runs. The DC
 gain is read at 1 Hz, which is more than a decade below the dominant pole at
 every point. The bench prints the lowest of the six for each figure:
 
