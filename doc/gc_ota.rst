@@ -31,6 +31,10 @@ Ports
      - output
      - drives the rectifier mirror in track and the output buffer in compare
 
+The symbol ``xschem/gc_ota.sym`` has these pins in this order, and
+``tests/test_schematics.py`` holds its order to the ports that xschem
+netlists from the schematic.
+
 Circuit
 -------
 
