@@ -10,18 +10,20 @@ see how much of the hour each new cell, testbench or fault takes.
 Measured runs
 -------------
 
-Both runs below were made on a fresh clone with an empty HOME. The 8-core run
-used commit da45748 (``.ci/run``) and the 2-core run commit 6ca4188
-(``taskset -c 0,1 .ci/run``, so ``nproc`` and ``-j`` are 2). The two commits
-build the same layouts: 18 cells of five primitives (six pairs, four mirrors,
-four switches, four MiM arrays), the wiring and ring steps, the device tables,
-the sizing and five faults, with no testbenches yet.
+Both runs below were made on commit 58e8a89, each on a fresh clone with an
+empty HOME, at the same time on separate cores of one 8-core machine: the
+6-core run under ``taskset -c 2-7 .ci/run`` and the 2-core run under
+``taskset -c 0,1 .ci/run``, so ``nproc`` and ``-j`` are 6 and 2. They build
+35 cells of five primitives, netlist the gc_ota schematic, run the wiring and
+ring steps, the device tables and the sizing, run ``ota_ac`` at its 45 points
+and the six faults. Because the two runs shared the machine's memory and
+disks, their times are somewhat higher than either run alone.
 
 .. list-table:: Step times, seconds of wall time
    :header-rows: 1
 
    * - step
-     - 8 cores
+     - 6 cores
      - 2 cores
      - what it does
    * - packages
@@ -33,54 +35,78 @@ the sizing and five faults, with no testbenches yet.
      - 0
      - checks for magic, netgen, ngspice, klayout, xschem and signoff
    * - python
-     - 16
-     - 16
+     - 19
+     - 17
      - venv in ``.venv`` with KLayout, numpy, sympy and pytest from PyPI
    * - layout
-     - 2
      - 8
-     - ``make layout``, 18 cells through Magic
-   * - wiring
-     - 6
-     - 12
-     - ``make wiring``, ``signoff extract`` of the 18 cells and the port sums
-   * - rings
-     - 1
+     - 19
+     - ``make layout``, 35 cells through Magic
+   * - schematics
      - 0
-     - ``make rings``, the ring check on the 18 GDS files
+     - 0
+     - ``make schematics``, the gc_ota schematic through xschem
+   * - wiring
+     - 14
+     - 29
+     - ``make wiring``, ``signoff extract`` of the 35 cells and the port sums
+   * - rings
+     - 0
+     - 0
+     - ``make rings``, the ring check on the 35 GDS files
    * - tables
-     - 8
-     - 21
+     - 13
+     - 28
      - ``make tables``, ten ngspice runs of one thread each
    * - test
-     - 18
-     - 17
-     - ``make test``, 257 pytest tests
+     - 44
+     - 43
+     - ``make test``, 305 pytest tests
    * - sizing
-     - 1
-     - 1
+     - 2
+     - 2
      - ``make sizing``, every budget and check of the sizes
    * - signoff
-     - 40
-     - 76
+     - 583
+     - 850
      - ``signoff run signoff/gc_qmeter.toml`` whole
    * - total
-     - 92
-     - 151
+     - 683
+     - 988
      - against 3600 s
 
-Inside the 2-core signoff step, DRC took 14 s, LVS 11 s, extraction 14 s and
-the five faults 61 s (each a patched copy with its layout rebuilt and DRC,
-LVS or the ring check run again). On eight cores the same checks took 10 s,
-3 s, 5 s and 30 s. The faults are now the largest share of the layout work,
-about 12 s each on two cores. The runs differ by a few seconds from one to
-the next, so treat these as rough shares.
+Inside the 2-core signoff step, DRC took 21 s, LVS 55 s, extraction 64 s, the
+testbench rows 297 s and the six faults 553 s. On six cores the same checks
+took 15 s, 18 s, 25 s, 108 s and 475 s. The faults are dominated by
+``tail_quarter``, which simulates the ``ota_ugf`` row at all 45 points again,
+one run after the other, so it takes about the same time on any number of
+cores. The five layout faults run beside it.
+
+Cost of each testbench
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - testbench
+     - runs in a CI run
+     - CPU time of one run
+     - how it was measured
+   * - ``ota_ac``
+     - 45 for the rows, 45 more in ``tail_quarter``
+     - 7.9 s
+     - ``signoff sim signoff/gc_qmeter.toml ota_ac --schematic`` on commit
+       58e8a89, 356 s of CPU time for 45 runs on 8 cores
+
+A run of ``ota_ac`` is six AC sweeps (two thresholds, three output levels)
+and six single-point AC runs for the supply rejection. Leaving out an
+operating point before each sweep took it from 10.9 s to 7.9 s, with the same
+figures at all 45 points.
 
 Plan against measurement
 ------------------------
 
-The plan sets these shares of the 100 CPU-minutes. Only the layout share can
-be compared today, because no testbench exists yet.
+The plan sets these shares of the 100 CPU-minutes.
 
 .. list-table:: Planned CPU-minutes
    :header-rows: 1
@@ -90,22 +116,26 @@ be compared today, because no testbench exists yet.
      - measured on 2 cores
    * - install and build
      - 8
-     - 1.9 with the device tables and the wiring and ring steps (wall time, 57 s)
+     - 3.1 with the device tables and the wiring and ring steps (wall time, 93 s)
    * - pytest
      - 5
-     - 0.6 at most (wall time, 17 s)
+     - 1.4 at most (wall time, 43 s)
    * - DRC, LVS, extraction of all cells
      - 14
-     - 1.3 for the 18 cells (DRC 14 s, LVS 11 s, extraction 14 s of wall time)
+     - 4.7 at most for the 35 cells (DRC 21 s, LVS 55 s, extraction 64 s of
+       wall time)
    * - testbenches at corners and samples
      - 52
-     - not built yet
+     - 5.9 for the 45 runs of ``ota_ac`` (7.9 s each); 297 s of wall time
    * - faults
      - 21
-     - 2.0 for the five layout faults (wall time, 61 s)
+     - 18.4 at most (wall time, 553 s), of which about 6 for
+       ``tail_quarter``
 
 The testbench and fault load of the plan is what decides whether the hour
 holds on two cores. It stays open in ``signoff/pending`` under
-``gallerycells:review:C5`` until the testbenches exist and a 2-core run has
-been timed with them. Each testbench's cost per run must be measured and added
-here when it is added to the configuration.
+``gallerycells:review:C5`` until all the testbenches exist and a 2-core run
+has been timed with them. Note that a fault on a spec row repeats that row at
+every point one run at a time, so each such fault costs the wall time of its
+row on one core. Each testbench's cost per run must be measured and added here
+when it is added to the configuration.
