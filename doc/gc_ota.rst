@@ -97,7 +97,7 @@ reasons for each size.
 The shield cascode
 ^^^^^^^^^^^^^^^^^^
 
-The output sits between 0.75 V and 1.2 V at every level that the benches
+The output sits between 0.55 V and 1.2 V at every level that the benches
 hold, so at 5.5 V the PMOS side carries more than 4 V. In the kit's models
 the thick PMOS shows strong impact ionisation, which adds a drain-to-body
 current that no booster can cancel. The first schematic had only the boosted
@@ -121,12 +121,16 @@ cascode there, and ``ota_ac`` on the schematic (``signoff sim ... --schematic
      - 2.8 nA at VDS = 4 V
    * - 5/1 um, boosted, with the shield on VSH
      - 106.0 dB
-     - the boosted cascode and the shield each take about half
+     - the shield takes 2.2 V to 3.0 V of the drop, the boosted cascode
+       the rest
 
 The L = 2 um PMOS is the worst, because its model bin has a large substrate
-current already at 2 V. The OTA therefore uses no 2 um PMOS where the drain
-sees more than a few hundred millivolts, except the tail, whose substrate
-current only lowers the tail current. The substrate currents were read with
+current already at 2 V. The output path therefore has no 2 um PMOS with more
+than a few hundred millivolts on its drain. The tail and the PMOS feeds in
+``gc_ota_bias_p`` and ``gc_ota_vcp`` are 2 um long and do see 2 V to 4.5 V.
+Their substrate current adds to the current that they deliver (0.37 uA to
+3.4 uA for one 5/2 um device at ss, 27 C and 3 V), which moves the pair
+current and the bias levels a little and no output resistance. The substrate currents were read with
 ngspice from a deck that signoff wrote, with its start-up options: the 5/2 um
 figure from the cascode inside the OTA at 5.0 V, the others from one device
 with 3.5 to 4 uA.
@@ -154,9 +158,8 @@ levels come from ``gc_rect_mirror`` itself, fed from a current source:
 * the rectifier input at 31.1 uA, the steepest slope at 5.5 V (track),
 * 0.3 V above the first level, where the output buffer trips (compare).
 
-Each of the six combinations is two AC runs. The DC
-gain is read at 1 Hz, which is more than a decade below the dominant pole at
-every point. The bench prints the lowest of the six for each figure:
+Each of the six combinations is two AC runs. The DC gain is read at 1 Hz,
+which is more than a decade below the dominant pole at every point. The bench prints the lowest of the six for each figure:
 
 .. list-table::
    :header-rows: 1
@@ -210,8 +213,9 @@ it occurs.
 Both binding rows are met at all 45 points. The lowest gain of every corner
 is at 5.5 V and 125 C, and the lowest UGF at 3.0 V and 125 C, where gm/Id of
 the pair is lowest.
+
 Supply rejection at 100 kHz is a stretch row with no limit. It is lowest at
-5.5 V (38.5 dB at fs, 125 C), where the bias chain follows VDD more closely.
+5.5 V (38.5 dB at fs, 125 C).
 
 Crossings outside the corners
 -----------------------------
@@ -231,7 +235,7 @@ The bias chain has no loop, but a gain-boosted OTA can still settle with a
 booster stuck at a rail. The OTA was therefore powered up once outside CI, as
 a unity-gain follower with 2 pF on OUT, VDD and the input ramped from 0 V in
 10 us, at four points of the grid. The decks took the models and options of
-the ``ota_ac`` decks that signoff wrote on commit 80d1c57. At 60 us each
+the ``ota_ac`` decks that signoff wrote on commit 5250cd6. At 60 us each
 booster had settled with its sensed node at its reference:
 
 .. list-table::
