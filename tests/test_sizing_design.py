@@ -34,7 +34,7 @@ def test_instance_tables_hold_the_computed_sizes(block, groups):
     assert sized == d.instance_rows(groups)
 
 
-@pytest.mark.parametrize("block, cell, mirror, cascode", [
+MIRROR_CELLS = [
     ("gc_peak_compare", "rectifier", ("mirror_in", "mirror_out"), ("cascode_in", "cascode_out")),
     ("gc_ota", "load", ("source_p", "source_p"), ("cascode_p", "cascode_p")),
     ("gc_ota", "tail_cell", ("tail",), None),
@@ -57,7 +57,10 @@ def test_instance_tables_hold_the_computed_sizes(block, groups):
      ("boost_p_cascode_p", "boost_p_cascode_p")),
     ("gc_ota", "boost_p_load_cell", ("boost_p_mirror", "boost_p_mirror"),
      ("boost_p_cascode_n", "boost_p_cascode_n")),
-])
+]
+
+
+@pytest.mark.parametrize("block, cell, mirror, cascode", MIRROR_CELLS)
 def test_mirror_cells_draw_the_sized_groups(block, cell, mirror, cascode):
     entry = instance_table(block)[cell]
     groups = {group.name: group for group in d.OTA + d.RECTIFIER}
@@ -78,11 +81,16 @@ def test_mirror_cells_draw_the_sized_groups(block, cell, mirror, cascode):
 
 def test_every_part_of_the_ota_is_drawn_by_a_cell():
     table = instance_table("gc_ota")
+    groups = {group.name: group for group in d.OTA}
     parts = {entry["part"] for entry in table.values() if "part" in entry}
-    drawn = {"tail", "bias_p", "vcn", "vcp", "bias_n", "bias_pc", "fold_n", "load_p", "shield", "vsh",
-             "boost_n_fold", "boost_n_load", "boost_p_fold", "boost_p_load"}
-    print(f"parts {sorted(parts)}")
+    checked = {cell for block, cell, _, _ in MIRROR_CELLS if block == "gc_ota"}
+    drawn = {groups[name].part for block, _, mirror, cascode in MIRROR_CELLS if block == "gc_ota"
+             for name in mirror + (cascode or ())}
+    print(f"parts {sorted(parts)}, drawn {sorted(drawn)}")
     assert parts == drawn
+    mirrors = {name for name, entry in table.items()
+               if "cell" in entry and entry["primitive"] == "CascodeMirror"}
+    assert mirrors == checked
     pairs = [entry for entry in table.values() if entry["primitive"] == "DiffPair"]
     assert all("cell" in entry for entry in pairs)
 
