@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 VENV := .venv
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all layout block pictures sizing-extracted netlists schematics benches bench-decks symbols wiring rings units tables device-tables sizing test signoff clean
+.PHONY: all layout block pictures sizing-extracted netlists schematics benches bench-decks symbols wiring rings units tables device-tables sizing test test-after-signoff signoff release-signoff clean
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCHEMATICS := gc_ota gc_peak_compare
@@ -99,8 +99,16 @@ $(VENV)/done: pyproject.toml
 test: $(VENV)/done netlists schematics
 	$(VENV)/bin/python -m pytest -q
 
+# Compare the figures of the last sign-off with second methods
+test-after-signoff: $(VENV)/done
+	$(VENV)/bin/python -m pytest -q tests/after_signoff
+
 signoff: $(VENV)/done layout schematics block tables
 	signoff run signoff/gc_qmeter.toml -j $(JOBS)
+
+# Run the release form: every row at every point (add --release when a release is cut)
+release-signoff: $(VENV)/done layout schematics block tables
+	signoff run signoff/gc_qmeter_release.toml -j $(JOBS) $(RELEASE)
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-"""The peak_loop testbench against a closed-loop run and the sizing"""
+"""The peak_loop testbench of the last sign-off against a closed-loop run and the sizing"""
 
 import math
 import re
@@ -11,20 +11,20 @@ import pytest
 from gallerycells import loop
 from gallerycells.sizing import budgets as b
 from gallerycells.sizing import design as d
-from gallerycells.sizing.tables import library
+from signoff_runs import figures, finish, header, run_folder, start
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "peak_loop.spice"
 CLOSED = ROOT / "tests" / "cases" / "peak_loop_closed.spice"
 REVERSED = ROOT / "tests" / "faults" / "probe_reversed.patch"
-SPICE = ROOT / "build" / "spice"
 POINT = ("tt", 27, 5.0)
 # the point of least margin over the 45 of the row, on the commit that added the bench
 HOT = ("sf", 125, 5.5)
+# signoff's run folders of these points in the short form
+FOLDERS = {POINT: "tt", HOT: "sf_5v5_hot"}
 # the bench's cases: VIN over VDD, SEL, rectifier current
 CASES = {"v1_low": (0.05, 0, 0.12e-6), "v1_high": (0.05, 0, 6e-6),
          "v2_low": (0.408, 1, 0.12e-6), "v2_high": (0.408, 1, 6e-6)}
-TIMEOUT_S = 900
 # the closed loop and the probe agree within this (0.7 deg on the commit that added it)
 AGREE_DEG = 2.0
 
@@ -42,70 +42,48 @@ def narrowed(body, levels=LEVELS, currents=CURRENTS):
     return body
 
 
-def cell_files(*keep):
-    """Subcircuits of every primitive cell, and of the blocks named in keep."""
-    files = sorted(path for path in SPICE.glob("gc_*.spice")
-                   if "limit" not in path.name
-                   and (path.stem not in ("gc_ota", "gc_peak_compare") or path.stem in keep))
-    if not files:
-        raise FileNotFoundError("run make netlists schematics first")
-    return files
+def without_cells(text):
+    """A netlisted bench without its own subcircuits, as signoff runs it."""
+    return re.sub(r"^\.subckt .*?^\.ends\n", "", text.split("\n", 1)[1], flags=re.S | re.M)
 
 
-def deck(title, body, *keep, params="", point=POINT):
-    corner, temp, vdd = point
-    includes = "".join(f".include {path}\n" for path in cell_files(*keep))
-    return (f"* {title} at {corner}, {temp} C, {vdd} V\n.lib \"{library()}\" {corner}\n"
-            f".temp {temp}\n.param vdd={vdd} {params}\n{includes}{body}")
-
-
-def start(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
-
-
-def finish(folder, process):
-    output, _ = process.communicate(timeout=TIMEOUT_S)
-    (folder / "ngspice.log").write_text(output)
-    return {"output": output,
-            "figures": {name: float(value) for name, value in
-                        re.findall(r"^(\w+) = (\S+)$", output, re.M)}}
-
-
-@pytest.fixture(scope="module")
-def runs(tmp_path_factory):
-    """The bench at two points, the bench with its probe reversed, and the closed loop."""
-    if shutil.which("ngspice") is None or shutil.which("patch") is None:
-        pytest.fail("ngspice and patch must be on PATH")
-    if not BENCH.is_file():
-        pytest.fail("benches/peak_loop.spice is missing; run make bench-decks")
-    top = tmp_path_factory.mktemp("peak_loop")
-    body = BENCH.read_text().split("\n", 1)[1]
+def reversed_body(top):
+    """The bench with the reversed-probe patch applied to a copy of it."""
+    if shutil.which("patch") is None:
+        pytest.fail("patch must be on PATH")
     copy = top / "reversed" / "benches"
     copy.mkdir(parents=True)
     shutil.copy(BENCH, copy / BENCH.name)
     subprocess.run(["patch", "-p1", "-s", "-i", str(REVERSED)], cwd=top / "reversed", check=True)
-    reversed_body = (copy / BENCH.name).read_text().split("\n", 1)[1]
-    assert reversed_body != body, "the reversed-probe patch changed nothing"
-    # the reversed copy runs the case of least margin at tt alone, the hot run 0.12 uA alone
-    reversed_body = narrowed(reversed_body, "set index = 2\nforeach lev 0.408\n",
-                             "  foreach cur 0.12e-6\n")
-    started = {"bench": start(top / "bench", deck("peak_loop", body)),
-               "reversed": start(top / "reversed_run", deck("peak_loop, probe reversed",
-                                                           reversed_body)),
-               "hot": start(top / "hot", deck("peak_loop", narrowed(body, currents=
-                                                                   "  foreach cur 0.12e-6\n"),
-                                              point=HOT))}
-    found = {name: finish(top / ("reversed_run" if name == "reversed" else name), process)
-             for name, process in started.items()}
+    body = without_cells((copy / BENCH.name).read_text())
+    assert body != without_cells(BENCH.read_text()), "the reversed-probe patch changed nothing"
+    return body
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """signoff's runs at tt and at the hot point, the bench with its probe reversed at tt on
+    the same cells, and the closed loop in the bench's case of least margin."""
+    top = tmp_path_factory.mktemp("peak_loop")
+    folder = run_folder("peak_loop", FOLDERS[POINT])
+    found = {"bench": {"output": (folder / "run.log").read_text()},
+             "hot": {"output": (run_folder("peak_loop", FOLDERS[HOT]) / "run.log").read_text()}}
+    for run in found.values():
+        run["figures"] = figures(run["output"])
     worst = re.search(r"^lowest margin in case (\w+)$", found["bench"]["output"], re.M)
     assert worst, f"the bench named no worst case\n{found['bench']['output'][-3000:]}"
     lev, sel, irect = CASES[worst.group(1)]
-    closed = deck("peak_loop closed", f".include {CLOSED}\n.end\n", "gc_ota", "gc_peak_compare",
-                  params=f"lev={lev} sel={sel} irect={irect}")
-    found["closed"] = finish(top / "closed", start(top / "closed", closed))
+
+    # the reversed copy runs the case of least margin at tt alone
+    index = 1 if lev == 0.05 else 2
+    body = narrowed(reversed_body(top), f"set index = {index}\nforeach lev {lev}\n",
+                    f"  foreach cur {irect:g}\n")
+    started = {"reversed": start(folder, top / "reversed_run", header(folder) + body),
+               "closed": start(folder, top / "closed",
+                               header(folder) + f".param lev={lev} sel={sel} irect={irect}\n"
+                               f".include {CLOSED}\n.end\n")}
+    for name, process in started.items():
+        found[name] = finish(top / ("reversed_run" if name == "reversed" else name), process)
     found["worst"] = worst.group(1)
     return found
 
