@@ -120,11 +120,11 @@ run exists and passes.
        1 V into 2 pF just below and just past 0.5 mV, signed couplings,
        garbled couplings). ``make sizing`` estimates 0.272 mV for the first
        sizes. Not built yet: the two-device transient in ``tests/cases`` with
-       the 0.5 mV bound. ``signoff sim signoff/gc_qmeter_offset.toml peak_offset --schematic`` (outside CI) at every corner: the residual is
+       the 0.5 mV bound. ``peak_offset`` in the release form of the sign-off (``signoff run signoff/gc_qmeter_release.toml``) on commit 511eb60, at every corner: the residual is
        negative everywhere, -1.2 to -2.2 mV of mean at VTH2, dominated by the
        fall of HOLD after the trough (B1) rather than by the coupling that
-       R4 bounds; ``tests/test_peak_offset.py`` holds the R4 estimate
-       (0.22 mV) against the residual at tt as a listed miss.
+       R4 bounds; ``tests/after_signoff/test_peak_offset_figures.py`` holds the R4 estimate
+       (0.22 mV) against signoff's residual at tt as a listed miss.
    * - R5
      - The locked rows imply 305 bench runs and the faults 55 more. At about
        4 s of model load per run and 54 s per ring-down, the benches alone
@@ -201,8 +201,8 @@ run exists and passes.
        ``tests/test_sizing_budgets.py`` (the plan's 0.8 pF and 350 uS give
        0.274 mV, a capacitance just past 0.3 mV fails, and the 2.75 V swing
        of case C4 needs 2.51 mV). ``peak_offset`` compares for 2.5 us and
-       reads CMP at the latch instant; ``signoff sim signoff/gc_qmeter_offset.toml peak_offset --schematic`` (outside CI) at all five corners
-       (``doc/gc_peak_compare.rst``). The rows stay pending
+       reads CMP at the latch instant; the release form of the sign-off (``signoff run signoff/gc_qmeter_release.toml``) on commit 511eb60 ran it at all five corners, and
+       CI's short form at seven points (``doc/gc_peak_compare.rst``). The rows stay pending
        (``gc_qmeter:spec:offset_residual_v1``,
        ``gc_qmeter:spec:offset_residual_v2``).
    * - R10
@@ -212,13 +212,13 @@ run exists and passes.
        moved 3.3 to 3.9 mV, even with an ideal OTA.
      - binding residual rows fail at every corner
      - ``peak_offset`` holds the reference constant in each compare and
-       searches it over short runs of the same sample (a step out, then
-       regula falsi on OUT at the latch instant), reading CMP at the latch
-       instant. A search that finds no trip prints a failing figure.
+       searches it over repeated cycles of one transient of the same sample,
+       reading CMP at the latch instant. A search that finds no trip prints a
+       failing figure.
      - ``tests/test_peak_offset_search.py`` on a stand-in with planted trips
        (+0.8, -1.3, +-2.05 and +6 mV found within 40 uV; no trip and a
-       garbled CMP print 99 mV; a missing OUT is an error). ``signoff sim signoff/gc_qmeter_offset.toml peak_offset --schematic`` (outside CI):
-       every one of the 245 searches found its trip.
+       garbled CMP print 99 mV; a missing OUT is an error and prints 99 mV).
+       In the release form of the sign-off (``signoff run signoff/gc_qmeter_release.toml``) on commit 511eb60 every one of the 245 searches found its trip.
    * - R11
      - The R8 fix took the trip amplitudes from the envelope at the SEL and
        stop decisions, which lie n periods apart by construction. Their ratio
@@ -243,9 +243,9 @@ run exists and passes.
      - The testbench prints a signed residual for each threshold, and each
        threshold has a separate row and systematic row in the specification.
        Mismatch rows run at all five corners.
-     - ``signoff sim signoff/gc_qmeter_offset.toml peak_offset --schematic`` (outside CI) prints ``residual_v1_mv`` and ``residual_v2_mv``,
-       and each row takes its own: VTH2 reaches 2.497 mV (|mean| + 3 sigma
-       at fs_5v5_hot) while VTH1 reaches 2.009 mV there. Pending:
+     - ``peak_offset`` prints ``residual_v1_mv`` and ``residual_v2_mv``,
+       and each row takes its own: in the release form of the sign-off (``signoff run signoff/gc_qmeter_release.toml``) on commit 511eb60 VTH2 reaches 2.493 mV (|mean| + 3 sigma
+       at fs_5v5_hot) while VTH1 reaches 2.003 mV there. Pending:
        ``gc_qmeter:spec:offset_residual_v1``,
        ``gc_qmeter:spec:offset_residual_v2``,
        ``gc_qmeter:spec:offset_residual_systematic_v1``,
@@ -291,7 +291,7 @@ run exists and passes.
      - ``signoff sim signoff/gc_qmeter.toml peak_loop --schematic``: the
        row holds at all 45 points, least 50.96 degrees at 0.12 uA and the
        VTH2 trough (sf, 125 C, 5.5 V), where the mirror-node pole costs
-       34.1 degrees. ``tests/test_peak_loop.py`` holds the probe to a
+       34.1 degrees. ``tests/after_signoff/test_peak_loop_figures.py`` holds signoff's probe to a
        closed-loop run within 2 degrees at tt and the mirror pole to the
        sizing at tt; at sf, 125 C, 5.5 V the sizing's pole is 2.5 times too
        high, a listed miss (``doc/gc_peak_compare.rst``). The row stays
@@ -335,7 +335,7 @@ run exists and passes.
        against a constant, bisected reference. The buffer trips 0.3 V from the
        end-of-track level of the OTA output, and a signed residual is printed
        for each threshold (R12).
-     - ``signoff sim signoff/gc_qmeter_offset.toml peak_offset --schematic`` (outside CI) reads CMP at the latch instant of a 2.5 us compare
+     - ``peak_offset``, in both forms of the sign-off, reads CMP at the latch instant of a 2.5 us compare
        against a constant reference; the buffer trips at an absolute level
        (B3), which the search reads from the run. The rows stay pending
        (``gc_qmeter:spec:offset_residual_v1``,
@@ -416,9 +416,12 @@ run exists and passes.
      - ``signoff sim signoff/gc_qmeter.toml ota_ac --schematic`` on commit
        d2ee35c: the row is met at all 45 points, lowest 60.3 degrees (fs,
        5.5 V, 125 C). ``tests/test_ota_booster.py`` holds the margin
-       arithmetic to loops worked by hand, and ``tests/test_ota_ac.py``
-       compares the PMOS-cascode loops with a closed-loop method within 3
-       degrees at tt.
+       arithmetic to loops worked by hand, and
+       ``tests/after_signoff/test_ota_ac_figures.py`` compares the
+       PMOS-cascode loops of signoff's run at tt with a closed-loop method
+       within 3 degrees. In the release form on commit 511eb60 the row is met
+       at all 45 points on the layout, lowest 56.94 degrees (ss, -40 C,
+       5.5 V).
    * - A2
      - At 5.5 V the OTA drew 300 to 363 uA against 235 uA sized. The 2 um
        PMOS feeds of the bias chain carried 1 to 3.5 uA of substrate current
@@ -433,8 +436,8 @@ run exists and passes.
        prints ``idd_ua``, held within 10 % of the sized 235 uA by the
        project's row ``ota_supply``.
      - The same run: 226.5 to 246.6 uA at the 45 points. ``make sizing`` gives
-       235 uA, and ``tests/test_ota_ac.py`` holds the bench's 241.4 uA at tt
-       within 10 % of it. The branch currents were read once outside CI, from
+       235 uA, and ``tests/after_signoff/test_ota_ac_figures.py`` holds
+       signoff's 241.4 uA at tt within 10 % of it. The branch currents were read once outside CI, from
        operating points of the schematic netlist of commit d2ee35c at 20
        points (five corners, -40 C and 125 C, 3.0 V and 5.5 V) in a deck
        written for the purpose and not kept: every feed, sink, cascode and
@@ -451,7 +454,9 @@ run exists and passes.
        eight fingers. ``ota_ac`` reads the gain with OUT 100 mV below its
        lowest track level and prints ``low_gain_db``, held at 80 dB by the
        project's row ``ota_low_gain``.
-     - The same run: at least 90.8 dB at the 45 points (sf, 5.5 V, 125 C).
+     - The same run: at least 90.8 dB at the 45 points (sf, 5.5 V, 125 C);
+       in the release form on commit 511eb60, on the layout, at least
+       93.25 dB there.
        ``make sizing`` prints REFN from the tables with the cascode's body
        effect (0.33 V at sf, 125 C, 5.5 V, against 0.336 V simulated).
    * - A4
@@ -462,10 +467,11 @@ run exists and passes.
      - An ideal buffer drives the choke (1e15 H), so it never loads OUT, and
        the gain is read at 1 mHz, where the loop through the choke is open
        for gains up to 160 dB.
-     - ``tests/test_ota_ac.py`` compares the bench with Gm/Gout from a held
-       copy (``tests/cases/ota_gain_point.spice``) at tt at two points:
-       139.21 dB against 139.21 dB, and 131.96 dB against 131.96 dB. The test
-       allows 1 dB.
+     - ``tests/after_signoff/test_ota_ac_figures.py`` compares signoff's
+       run at tt with Gm/Gout from a held copy
+       (``tests/cases/ota_gain_point.spice``) on the same extracted netlist
+       at two points: 139.41 dB against 139.42 dB, and 132.35 dB against
+       132.35 dB (commit 511eb60). The test allows 1 dB.
    * - A6
      - signoff runs a ``samples`` row at the typical corner alone unless the
        row lists its corners, and the specification's two mismatch rows
@@ -475,9 +481,10 @@ run exists and passes.
        ``offset_residual_v1`` and ``offset_residual_v2``, and
        ``signoff/gc_qmeter.limits.toml`` is a copy of it again.
      - ``signoff lock`` (LOCK PASS on commit ba56f51) and the lock check of
-       ``signoff run``. ``peak_offset`` runs the 40 samples at all five
-       corners outside CI (``doc/gc_peak_compare.rst``); signoff shares each
-       sample run between the two rows, 200 runs in all.
+       ``signoff run``. The release form runs the 40 samples of
+       ``peak_offset`` at all five corners (``doc/gc_peak_compare.rst``);
+       signoff shares each sample run between the two rows, 200 runs in all.
+       The short form that CI runs holds 10 samples at fs, 125 C, 5.5 V.
    * - A7
      - A random draw of 60 layout faults over 25 built cells caught 43. Two
        of the real faults passed, each one MiM dummy unit drawn at 0.9 W
@@ -547,7 +554,7 @@ run exists and passes.
      - ``make sizing`` (turn-off check, 0.19 V against the floor of 0.47 V,
        printed as open); ``tests/test_peak_smoke.py``: HOLD falls 1.66 to
        3.39 mV after the trough at the three points, a listed miss;
-       ``signoff sim signoff/gc_qmeter_offset.toml peak_offset --schematic`` (outside CI): the residual is negative at every corner and point,
+       the release form of the sign-off (``signoff run signoff/gc_qmeter_release.toml``) on commit 511eb60: the residual is negative at every corner and point,
        and the VTH2 systematic row misses by up to 1.34 mV (sf, 125 C,
        5.5 V).
    * - B2
@@ -591,13 +598,14 @@ run exists and passes.
      - The whole search of a sample runs in one ngspice run. Only sources
        change between its transients, so nothing is parsed again, and the
        search closes on OUT at the latch instant by regula falsi.
-     - ``doc/ci_budget.rst``: a search takes 12.5 transients a sample on
-       average (about 6 a threshold), and a run cost 89 s on one core of
-       the 8-core machine. The 245 runs took 446 CPU-minutes on commit
-       67b591b, which two cores can't give
-       in the hour, so ``peak_offset`` runs outside CI
-       (``signoff/gc_qmeter_offset.toml``) and its rows stay in
-       ``signoff/pending``. Open: ``gallerycells:review:C5``.
+     - ``doc/ci_budget.rst``: on commit 67b591b a search took 12.5
+       transients a sample on average and a run cost 89 s on one core, and
+       the 245 runs took 446 CPU-minutes, which two cores can't give in the
+       hour. The search now runs in one transient of repeated cycles, paused
+       at each latch (commit 0c4f0c9): 6 to 10 cycles a run, 8.0 on average
+       over the 245 runs of the release form, and about half the time of the
+       earlier search at tt in runs side by side. ``peak_offset`` runs in CI's
+       short form (row D1).
    * - V1
      - The first device-voltage check of the smoke transient found the
        buffer's drain at -0.65 V when its input was reset (5.65 V across the

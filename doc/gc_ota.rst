@@ -222,36 +222,42 @@ will judge the extracted layout in the same way.
    * - ``booster_fc_mhz``
      - lowest unity-gain crossover of the four booster loops
 
-``signoff/gc_qmeter.toml`` holds three rows of the project's own beside the
+Each form of the sign-off holds three rows of the project's own beside the
 specification's two: ``ota_booster_pm`` (at least 45 degrees),
 ``ota_low_gain`` (at least 80 dB) and ``ota_supply`` (211.5 uA to 258.5 uA,
-within 10 % of the sized 235 uA), each at every corner and point.
+within 10 % of the sized 235 uA). ``signoff/gc_qmeter.toml`` runs them at
+the short form's seven points, ``signoff/gc_qmeter_release.toml`` at every
+corner and point.
 
 Second methods
 ^^^^^^^^^^^^^^
 
-``tests/test_ota_ac.py`` runs the bench and its post at tt, 27 C and 5.0 V in
-a folder laid out as signoff lays out a run, and compares three figures with a
-second method:
+``tests/after_signoff/test_ota_ac_figures.py`` runs after the sign-off
+(``make test-after-signoff``). It reads signoff's runs of the bench and of
+``ota_booster`` at tt, 27 C and 5.0 V, on the extracted gc_ota, and compares
+three figures with a second method on the same netlist:
 
 * The gain, with Gm/Gout from a copy of the OTA whose inputs and output are
   held by sources at the levels that a feedback copy finds
-  (``tests/cases/ota_gain_point.spice``), at two points: 139.21 dB against
-  139.21 dB (VTH2, 31.1 uA) and 131.96 dB against 131.96 dB (VTH1, 100 mV
+  (``tests/cases/ota_gain_point.spice``), at two points: 139.41 dB against
+  139.42 dB (VTH2, 31.1 uA) and 132.35 dB against 132.35 dB (VTH1, 100 mV
   below the first level). The test allows 1 dB.
 * The supply current, 241.4 uA against the sizing's 235 uA, within 10 %.
 * The booster margins, with a closed-loop method: REFN or REFP is driven at
   AC, the bias nodes are held still, and L = H/(1 - H) follows from the
-  response H of the sensed node. The PMOS-cascode loops read 69.7 and 69.7
-  degrees against 70.8 and 70.4 degrees by the break (the test allows 3
+  response H of the sensed node. The PMOS-cascode loops read 61.5 and 59.6
+  degrees against 64.3 and 59.2 degrees by the break (the test allows 3
   degrees). REFN feeds both NMOS-cascode boosters, so this method drives
-  their two loops together and reads their common mode, 51.7 and 53.8
-  degrees against 63.0 and 64.8 degrees by the break. The test holds these
+  their two loops together and reads their common mode, 53.6 and 52.5
+  degrees against 63.0 and 64.7 degrees by the break. The test holds these
   to the row's 45 degrees only, and note that the common mode of the two
   NMOS-cascode loops has the smaller margin.
 
-These figures were printed by ``pytest tests/test_ota_ac.py -s`` on commit
-d2ee35c.
+These figures were printed by ``pytest -s tests/after_signoff`` after
+``signoff run signoff/gc_qmeter.toml`` on commit 511eb60. On commit d2ee35c,
+when the same comparisons ran on the schematic before anything was built,
+the gains agreed to 0.01 dB and the PMOS-cascode loops read 69.7 and 69.7
+degrees against 70.8 and 70.4 degrees by the break.
 
 Results on the schematic
 ------------------------
@@ -391,8 +397,10 @@ PA/PB 8.3 % apart.
 Results on the extracted layout
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-``signoff sim signoff/gc_qmeter.toml ota_ac`` and ``... ota_booster`` on the
-layout of commit 2aaf9a1, extracted with C only:
+The release form of the sign-off (``make release-signoff``, ``signoff run
+signoff/gc_qmeter_release.toml``) on commit 511eb60 ran ``ota_ac`` and
+``ota_booster`` at all 45 points on the layout, extracted with C only. The
+table gives the worst figure of each corner's nine points:
 
 .. list-table::
    :header-rows: 1
@@ -404,40 +412,44 @@ layout of commit 2aaf9a1, extracted with C only:
      - lowest booster margin
      - supply current
    * - tt
-     - 114.4 dB at 125 C, 5.5 V
-     - 105.1 dB at 125 C, 5.5 V
-     - 28.8 MHz at 125 C, 3.0 V
+     - 115.3 dB at 125 C, 5.5 V
+     - 106.7 dB at 125 C, 5.5 V
+     - 29.0 MHz at 125 C, 3.0 V
      - 57.5 deg at -40 C, 5.5 V
      - 227.8 to 245.3 uA
    * - ss_3v0_hot
-     - 118.6 dB at 125 C, 5.5 V
-     - 110.5 dB at 125 C, 5.5 V
-     - 28.9 MHz at 125 C, 3.0 V
+     - 119.6 dB at 125 C, 5.5 V
+     - 112.0 dB at 125 C, 5.5 V
+     - 29.0 MHz at 125 C, 3.0 V
      - 56.9 deg at -40 C, 5.5 V
      - 226.5 to 244.0 uA
    * - ff_5v5_cold
-     - 110.1 dB at 125 C, 5.5 V
-     - 99.1 dB at 125 C, 5.5 V
-     - 28.6 MHz at 125 C, 3.0 V
+     - 111.0 dB at 125 C, 5.5 V
+     - 100.9 dB at 125 C, 5.5 V
+     - 28.8 MHz at 125 C, 3.0 V
      - 58.1 deg at -40 C, 5.5 V
      - 229.2 to 246.6 uA
    * - sf_3v0_cold
-     - 108.9 dB at 125 C, 5.5 V
-     - 90.8 dB at 125 C, 5.5 V
-     - 27.1 MHz at 125 C, 3.0 V
+     - 110.5 dB at 125 C, 5.5 V
+     - 93.25 dB at 125 C, 5.5 V
+     - 27.3 MHz at 125 C, 3.0 V
      - 57.1 deg at -40 C, 5.5 V
      - 228.0 to 244.8 uA
    * - fs_5v5_hot
-     - 113.0 dB at 125 C, 5.5 V
-     - 107.7 dB at 125 C, 5.5 V
-     - 30.0 MHz at 125 C, 3.0 V
+     - 113.9 dB at 125 C, 5.5 V
+     - 108.6 dB at 125 C, 5.5 V
+     - 30.1 MHz at 125 C, 3.0 V
      - 57.8 deg at -40 C, 5.5 V
      - 227.8 to 246.0 uA
 
-All five rows are met at all 45 points after extraction. The wiring moves the
-lowest UGF from 27.7 MHz to 27.1 MHz and the lowest booster margin from 60.3 to
-56.9 degrees, and lowers the booster crossovers to 17.4 MHz to 31.5 MHz. It
-leaves the DC gain as it was, as capacitance cannot change it.
+All five rows are met at all 45 points after extraction. The UGF reaches
+43.1 MHz at most. In the same run the PMOS-cascode booster loops (on PA and
+PB) cross over at 20.1 MHz (fs, 125 C, 3.0 V) to 39.7 MHz (ff, -40 C,
+5.5 V), and the NMOS-cascode loops (on FA and FB) at 17.9 MHz (sf, 125 C,
+3.0 V) to 32.1 MHz (ff, -40 C, 5.5 V), from the loop lines of
+``ota_booster``'s log at each point. On the layout of commit 2aaf9a1 the
+lowest gain 100 mV low read 90.8 dB at sf, 125 C, 5.5 V. Extraction cannot
+change the DC gain, because capacitance does not enter it.
 
 Schematic against extraction
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -541,8 +553,9 @@ with the heavier side of each pair added. The extraction breaks one of them:
      - 0.3 mV
 
 The booster window asks each booster to cross over above the OTA's own UGF.
-``ota_booster`` reads the PMOS-cascode loops crossing over at 17.4 MHz to
-31.5 MHz on the extracted layout, while the OTA's UGF is 27 MHz to 43 MHz.
+``ota_booster`` reads the PMOS-cascode loops crossing over at 20.1 MHz to
+39.7 MHz on the extracted layout (the release-form run of commit 511eb60),
+while the OTA's UGF is 27.3 MHz to 43.1 MHz.
 The window's lower bound stands for the closed-loop bandwidth of the loop
 around the OTA. The peak detector's loop crosses over near 6 MHz (k gm /
 C_H), below every booster crossover, and in compare the OTA runs open loop,
@@ -619,7 +632,7 @@ extracted netlists that signoff wrote for ``ota_ac`` (commit c858c5a):
 A two-pole loop with the 65 degrees that the break of the follower loop gives
 would overshoot by about 6 %. The step overshoots by less and settles without
 ringing, so the loop is at least as damped as the AC margin says, and no slow
-booster doublet shows within 0.1 %. ``tests/test_ota_ac.py`` runs the same case
+booster doublet shows within 0.1 %. ``tests/test_ota_follower.py`` runs the same case
 on the schematic at tt (10 mV: 0.002 % and 29 ns).
 
 Crossings outside the corners
@@ -719,6 +732,6 @@ Open items
   before the repairs, and have not been read again.
 * The sizing's estimate of the level 100 mV below the lowest track level
   lies 63 mV below its output window (``make sizing``), while the bench reads
-  90.8 dB there. BSIM's VDSAT overstates the VDS that a boosted cascode
+  93.25 dB there on the layout (the release-form run of commit 511eb60). BSIM's VDSAT overstates the VDS that a boosted cascode
   needs, so the bench's row judges that level, and the sizing prints it as an
   estimate only.

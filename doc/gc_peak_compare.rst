@@ -260,7 +260,9 @@ case.
 
 ``signoff sim signoff/gc_qmeter.toml peak_loop --schematic`` at all 45
 points, on commit 2e62b22, meets the row at
-every point. The lowest margin of each corner:
+every point, and the release form of the sign-off on commit 511eb60 gave the
+same least margin at each corner within 0.01 degrees. The lowest margin of
+each corner:
 
 .. list-table::
    :header-rows: 1
@@ -319,8 +321,10 @@ by a smaller mirror ratio or less load on the node, and never the row.
 Second look and the mirror pole (review case C1)
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-``tests/test_peak_loop.py`` runs the bench at tt, 27 C, 5 V and, at 0.12 uA
-alone, at sf, 125 C, 5.5 V, and at tt also ``tests/cases/peak_loop_closed.spice``: the
+``tests/after_signoff/test_peak_loop_figures.py`` runs after the sign-off
+(``make test-after-signoff``). It reads signoff's runs of the bench at tt,
+27 C, 5 V and at sf, 125 C, 5.5 V, and runs on the cells of the tt run
+``tests/cases/peak_loop_closed.spice``: the
 same cell with the loop left closed, an AC run from VIN to HOLD and a step.
 With the loop closed, HOLD/VIN = T/(1 + T), so T = H/(1 - H) gives the loop
 gain by a second simulation that breaks nothing. In the case of least margin
@@ -368,81 +372,125 @@ The offset bench
 ``xschem/tb/peak_offset.sch``, netlisted by ``make benches`` into
 ``benches/peak_offset.spice``, measures the residual after offset
 cancellation for the rows ``offset_residual_v1`` and ``offset_residual_v2``
-(|mean| + 3 sigma of 40 mismatch samples at each of the five corners, within
-2 mV) and their systematic rows (without mismatch, at the 45 points). For
-each threshold it searches, over short transients of one sample, for the
-reference at which CMP flips. Each transient precharges HOLD for 200 ns,
-tracks one 200 kHz trough whose level is the threshold (VIN = VCM less a sine
-of amplitude VDD/2 less the threshold), opens S_in when VIN is back at VCM,
-compares for 2.5 us against the threshold source held at the reference, and
-reads CMP and OUT at the latch instant. Only sources change between the
-transients of a search, so one ngspice run holds the whole search of a
-sample and keeps its mismatch. VCM and VPRE are driven through 20 kohm with
-10 pF.
+(|mean| + 3 sigma of the mismatch samples, within 2 mV) and their
+systematic rows (without mismatch). For each threshold it searches for the
+reference at which CMP flips.
 
-The search reads CMP at half VDD, as the sequencer's latch does. It starts
-1 mV below the trough and steps out by 1, 2, 4 mV and so on until CMP flips,
-then closes the bracket by regula falsi (with the Illinois weights) on OUT at
-the latch instant less the buffer's trip level, which it reads from the first
-run whose OUT rose through it (OUT where the buffer's output crosses half
-VDD). It stops when the bracket is narrower than 40 uV or OUT lies within
-0.2 V of the trip level (about 15 uV of reference). The residual is that
-reference less the true trough (VCM at the trough less the amplitude),
-signed, in mV. A search that finds no flip within ten runs, or a CMP reading
-off the rails, prints 99 mV, which fails the rows.
+One transient holds the whole search of a sample, both thresholds included,
+so the models load and the operating point is solved once and the sample
+keeps its mismatch. The transient repeats a cycle of 5.25 us: HOLD is
+precharged for 200 ns, one 200 kHz trough is tracked whose level is the
+threshold (VIN = VCM less a sine of amplitude VDD/2 less the threshold, from
+0.2 us to 5.2 us of the cycle), S_in opens at 2.7 us when VIN is back at VCM,
+and the OTA compares for 2.5 us against the threshold source held at the
+reference. ngspice pauses 20 ns after each latch instant (``stop when`` and
+``resume``), the search reads CMP and OUT at the latch and sets the reference
+of the next cycle with ``alter``. VIN comes from a behavioural source of the
+cycle's time, PHI and RST from pulse sources. VCM and VPRE are driven through
+20 kohm with 10 pF. Four cycles at a fixed reference at tt, 27 C, 5 V stored
+the same HOLD within 0.1 uV and read OUT at the latch within 4 mV (about
+0.3 uV of reference), so a cycle does not depend on the ones before it.
+
+The search reads CMP at half VDD, as the sequencer's latch does. When CMP
+trips, the time t it took after the start of compare is read, and near the
+trip the reference is a straight line in 1/t: at tt, 27 C, 5 V the slope was
+2.2 mV us from 3 mV below the trip to 0.05 mV below it, and a line through
+the points 3 mV and 2 mV below the trip put it within 20 uV. So the search:
+
+1. starts 4 mV below the trough, where CMP trips early, and steps down by
+   4, 8 and 16 mV while it does not trip,
+2. moves half of the way that a first slope of 2.2 mV us gives,
+3. then follows the line through the two highest references at which CMP
+   tripped to the reference where t is the 2.5 us of compare (a tenth of the
+   window short while the nearest trip came earlier than 2 us, because the
+   line bends where OUT leaves its floor late),
+4. and, once the trip is bracketed and that line leaves the bracket,
+   interpolates between the ends by regula falsi with Illinois weights (the
+   lower end's figure is the rate at which OUT would reach the trip level,
+   from its slope at the latch) or bisects.
+
+It stops when OUT at the latch lies within 0.2 V of the trip level (OUT where
+CMP tripped nearest the trip, about 15 uV of reference) or the bracket is
+narrower than 40 uV. The residual is that reference less the true trough
+(VCM at the trough less the amplitude), signed, in mV. A search that finds no
+flip within ten cycles, a CMP reading off the rails, or a reading at the
+latch that fails prints 99 mV, which fails the rows.
+
+On commit 0c4f0c9 a search took 3 to 5 cycles a threshold, 6 to 10 a run,
+against 12.5 transients a run of the earlier search, which ran a transient
+of its own for each reference. Each cycle after the first costs about as
+much as the compare part of one earlier transient and its track part, with
+no operating point. The cost of a run is in ``doc/ci_budget.rst``.
 
 ``tests/test_peak_offset_search.py`` runs the search on a stand-in of the
-cell (``tests/cases/peak_offset_standin.spice``) whose trip is planted: it
+cell (``tests/cases/peak_offset_standin.spice``) whose trip is planted. The
+stand-in's OUT leaves its floor late and passes the buffer's trip at a time
+inversely proportional to the overdrive, as the schematic's does. The search
 finds +0.8 and -1.3 mV, the same swapped, -2.05 and +2.05 mV (just past the
 row) and +6 mV within 40 uV, prints 99 mV for a comparator that never trips
-and for a CMP at twice VDD, and fails with ngspice's error when OUT is
+and for a CMP at twice VDD, and prints 99 mV with ngspice's error when OUT is
 missing.
 
-At one point
-^^^^^^^^^^^^
+The search against the earlier search
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-``tests/test_peak_offset.py`` runs the bench without mismatch at three
-points: both thresholds at tt, 27 C, 5 V, VTH1 with +100 mV planted between
-HOLD and OTAP, and VTH2 at fs, 125 C, 5.5 V. On commit 67b591b, where each
-of the three runs searched both thresholds:
+The earlier search (commit 3436890) and this one were run on the same
+schematic at the nine points of tt (``signoff sim
+signoff/gc_qmeter_release.toml peak_offset --schematic --samples 0 --corner
+tt``) and at the first four mismatch samples of fs, 125 C, 5.5 V. The two
+agree within 17 uV at every tt point and within 20 uV in every sample, inside
+the 40 uV resolution.
 
-.. list-table::
+.. list-table:: Residuals in mV, earlier search / this search
    :header-rows: 1
 
    * - point
-     - residual at VTH1
-     - residual at VTH2
-   * - tt, 27 C, 5 V
-     - -0.94 mV
-     - -1.77 mV
-   * - the same, with +100 mV planted between HOLD and OTAP
-     - -0.86 mV
-     - -1.77 mV
-   * - fs, 125 C, 5.5 V
-     - -1.11 mV
-     - -2.24 mV
+     - VTH1
+     - VTH2
+   * - tt, 27 C, 5.0 V
+     - -0.944 / -0.952
+     - -1.77 / -1.762
+   * - tt, 125 C, 5.5 V
+     - -1.233 / -1.244
+     - -2.56 / -2.546
+   * - tt, -40 C, 3.0 V
+     - -0.793 / -0.805
+     - -1.24 / -1.251
+   * - fs, 125 C, 5.5 V, sample 1
+     - -1.339 / -1.334
+     - -2.30 / -2.283
+   * - fs, 125 C, 5.5 V, sample 3
+     - -0.222 / -0.205
+     - -2.05 / -2.030
 
-The planted 100 mV moves the residuals by 0.09 mV at most, so the
-cancellation works. A simulation outside the project found gc_ota's own input
-offset at fs, 125 C, 5.5 V to be -5.1 mV; the residual there is -1.1 mV and
--2.2 mV, and the VTH2 figure misses the row. Both residuals are negative and
+With 100 mV planted
+^^^^^^^^^^^^^^^^^^^
+
+``tests/after_signoff/test_peak_offset_figures.py`` runs after the sign-off
+(``make test-after-signoff``). It takes signoff's run at tt, 27 C, 5 V, runs
+the same deck on the same cells with +100 mV between HOLD and OTAP at VTH1,
+and holds the planted residual within the row and within 0.5 mV of signoff's
+figure. After the short form on commit 511eb60 it read -0.857 mV with 100 mV
+planted against -0.952 mV without, at VTH1. A simulation
+outside the project found gc_ota's own input offset at fs, 125 C, 5.5 V to be
+-5.1 mV; the residual there is -1.1 mV and -2.2 mV, so compare cancels the
+offset, and the VTH2 figure misses the row. Both residuals are negative and
 of the size of the fall of HOLD after the trough that the smoke bench
 measures (1.66 to 2.48 mV at these points, row B1): the comparator decides
 on a stored level that lies below the true trough. The sizing's charge
-estimate (R4, 0.22 mV at most) counts only the coupling when the clamp
-pulls the mirror gates to VSS, so it does not predict these residuals; that
-comparison is a listed miss of the test, and so is the row at fs, 125 C,
-5.5 V. The same fall explains why the residual grows at the hot and high
-supply points in the runs below.
+estimate (R4, 0.22 mV at most) counts only the coupling when the clamp pulls
+the mirror gates to VSS, so it does not predict these residuals; that
+comparison is a listed miss of the same test. The same fall explains why the
+residual grows at the hot and high supply points in the runs below.
 
 The offset rows on the schematic
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-``signoff sim signoff/gc_qmeter_offset.toml peak_offset --schematic`` on
-commit 67b591b ran all 245 runs (40 mismatch samples at each of the five
-corners, and the 45 points without mismatch) in 74 minutes on six to eight
-cores (446 CPU-minutes). Every search found its trip, in 12.5 transients a
-run on average (7 to 15).
+The release form of the sign-off (``signoff run
+signoff/gc_qmeter_release.toml``) on commit 511eb60, on eight cores, ran all
+245 runs of ``peak_offset`` on the schematic (40 mismatch samples at each of
+the five corners, and the 45 points without mismatch). Every search found
+its trip, in 6 to 10 cycles a run (8.0 on average).
 
 .. list-table:: Mismatch rows, 40 samples each (limit: |mean| + 3 sigma within 2 mV)
    :header-rows: 1
@@ -454,43 +502,51 @@ run on average (7 to 15).
      - VTH2 |mean| + 3 sigma
    * - tt
      - -0.934, 0.279 mV
-     - 1.771 mV
-     - -1.776, 0.076 mV
-     - 2.006 mV, missed
+     - 1.772 mV
+     - -1.778, 0.076 mV
+     - 2.005 mV, missed
    * - ss_3v0_hot
-     - -0.486, 0.310 mV
-     - 1.415 mV
-     - -1.730, 0.080 mV
-     - 1.969 mV
+     - -0.477, 0.308 mV
+     - 1.399 mV
+     - -1.725, 0.084 mV
+     - 1.976 mV
    * - ff_5v5_cold
-     - -1.270, 0.218 mV
-     - 1.924 mV
-     - -1.805, 0.076 mV
-     - 2.032 mV, missed
+     - -1.272, 0.219 mV
+     - 1.929 mV
+     - -1.807, 0.074 mV
+     - 2.030 mV, missed
    * - sf_3v0_cold
      - -0.718, 0.215 mV
      - 1.362 mV
-     - -1.222, 0.054 mV
-     - 1.384 mV
+     - -1.221, 0.052 mV
+     - 1.378 mV
    * - fs_5v5_hot
-     - -1.077, 0.311 mV
-     - 2.009 mV, missed
-     - -2.249, 0.082 mV
-     - 2.497 mV, missed
+     - -1.071, 0.311 mV
+     - 2.003 mV, missed
+     - -2.243, 0.083 mV
+     - 2.493 mV, missed
+
+The sigma is the sample's (40 - 1 in the denominator); signoff's figure
+equals |mean| + 3 sigma computed so from the 40 residuals of each run's log.
+The earlier search (commit 67b591b) gave the same table within 9 uV of
+mean and 16 uV of |mean| + 3 sigma.
 
 Without mismatch, over the 45 points, the VTH1 residual lies between
--1.915 mV (ff, 125 C, 5.5 V) and -0.429 mV, so ``offset_residual_systematic_v1``
-is met; the VTH2 residual lies between -3.34 mV (sf, 125 C, 5.5 V) and
--1.17 mV and misses the row at 13 points, all of them at 125 C or at 5.5 V
-(-3.06 mV at ff, 125 C, 5.5 V; -2.56 mV at tt, 125 C, 5.5 V).
+-1.926 mV (ff, 125 C, 5.5 V) and -0.446 mV, so
+``offset_residual_systematic_v1`` is met; the VTH2 residual lies between
+-3.338 mV (sf, 125 C, 5.5 V) and -1.166 mV and misses the row at 13 points,
+all of them at 125 C or at 5.5 V (-3.05 mV at ff, 125 C, 5.5 V; -2.55 mV at
+tt, 125 C, 5.5 V).
 
 Mismatch adds little: sigma is 0.05 to 0.08 mV at VTH2 and 0.2 to 0.3 mV
 at VTH1, so the cancellation works and the rows miss on the systematic
 part, which is negative everywhere. The stored level lies below the true
 trough by about the fall of HOLD after the trough (row B1), which grows
-with temperature and supply. Three of the four rows stay in
-``signoff/pending`` with these figures, and all four because CI does not run
-``peak_offset``; mending B1 is what moves them.
+with temperature and supply. The short form of CI runs the bench at seven
+points and 10 samples at fs, 125 C, 5.5 V, where it finds 2.288 mV (VTH1)
+and 2.545 mV (VTH2) from its 10 samples, and -3.338 mV at sf, 125 C, 5.5 V
+without mismatch (commit 511eb60). The rows stay in ``signoff/pending``
+with these figures; mending B1 is what moves them.
 
 Why HOLD falls after the trough (row B1)
 ----------------------------------------
@@ -568,9 +624,9 @@ Open items
 - The layout of gc_peak_compare (``gallerycells:cell:gc_peak_compare``).
 - B1: the turn-off level and the fall of HOLD after the trough.
 - V1: device voltages past 5.5 V at the PHI edges at 5.5 V.
-- The residual rows: the VTH2 residual misses 2 mV by up to 1.3 mV
-  without mismatch, and three mismatch rows miss by up to 0.5 mV (the fall
-  of HOLD, B1). ``peak_offset`` runs outside CI.
+- The residual rows: the VTH2 residual misses 2 mV by up to 1.34 mV
+  without mismatch, and the mismatch rows miss at four of ten corner and
+  threshold pairs by up to 0.49 mV (the fall of HOLD, B1).
 - peak_loop on the extracted cell, once the layout exists; its margin is
   1 degree over the row on the schematic.
 - The sizing's mirror-node capacitance, which leaves out the OTA's output

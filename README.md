@@ -21,7 +21,9 @@ cells are built from them. The rest of the Q-meter is listed as open in
 On a fresh machine with the tools below, these commands are all you need:
 
 ```
-make signoff    # build every cell and the device tables into build/ and run the sign-off
+make signoff    # build every cell and the device tables into build/ and run the short form of the sign-off
+make test-after-signoff  # compare the figures of the last sign-off with second methods
+make release-signoff     # the release form of the sign-off: every row at every point
 make schematics # netlist the block schematics in xschem/ into build/spice
 make block      # compose each block's layout from its built cells into build/gds
 make test       # run the tests
@@ -56,9 +58,12 @@ that holds `sky130A`:
 | xschem | symbols and schematics |
 | Python 3.11 | the library (the build itself needs only the standard library) |
 
-Only a run of `signoff run signoff/gc_qmeter.toml` whose last line is
-SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, which means
-that everything that failed is listed in `signoff/pending`.
+Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. Today
+the run ends in SIGNOFF OPEN, which means that everything that failed is
+listed in `signoff/pending`. The sign-off has two forms with the same rows and
+limits (see Verification): CI runs the short form, `signoff run
+signoff/gc_qmeter.toml`, and a release is cut only when the release form,
+`make release-signoff RELEASE=--release`, ends in SIGNOFF PASS.
 
 ## Built cells
 
@@ -513,14 +518,14 @@ primitive symbols (`xschem/gc_ota.sch`). `make schematics` netlists it into
 `build/spice/gc_ota.spice` with the committed symbols of `xschem/primitives/`,
 and `make block` composes its layout (see Blocks). The binding rows
 `ota_dc_gain` and `ota_ugf` are measured by the `ota_ac` testbench
-(`benches/ota_ac.spice`) on the extracted layout. On commit
-d2ee35c the schematic meets both rows at all 45 points of the corners and the
-`at` grid: 108.9 dB and 27.7 MHz at the worst points (`signoff sim
-signoff/gc_qmeter.toml ota_ac --schematic`). The bench also prints the lowest
-booster loop margin, the gain 100 mV below the lowest track level and the
-supply current, which three rows of the project's own hold (60.3 degrees,
-90.8 dB and 226.5 uA to 246.6 uA in the same run). `doc/gc_ota.rst` describes
-the circuit, the testbench and every figure.
+(`benches/ota_ac.spice`) on the extracted layout. In the release form of
+the sign-off on commit 511eb60 the layout meets both rows at all 45 points of
+the corners and the `at` grid: 110.5 dB and 27.3 MHz at the worst points.
+The bench also prints the gain 100 mV below the lowest track level and the
+supply current, and `ota_booster` the lowest booster loop margin, which three
+rows of the project's own hold (93.25 dB, 226.5 uA to 246.6 uA and 56.9
+degrees in the same run). `doc/gc_ota.rst` describes the circuit, the
+testbench and every figure.
 
 ## gc_peak_compare
 
@@ -553,15 +558,14 @@ signoff sim signoff/gc_qmeter.toml peak_loop --schematic    # all corners and po
 The four offset rows (the residual after offset cancellation at each
 threshold, with and without mismatch) are measured by the `peak_offset`
 testbench (`xschem/tb/peak_offset.sch`, netlisted into
-`benches/peak_offset.spice`). For each threshold it searches, over short
-transients of one sample, for the reference at which CMP flips, and prints
-the trip level less the true trough. Its 245 runs take too long for the
-hour of CI on two cores, so CI does not run it, and the rows stay in
-`signoff/pending`. It has a configuration of its own, which includes
-`signoff/gc_qmeter.toml` and adds the bench:
+`benches/peak_offset.spice`). It runs one transient of repeated precharge,
+track and compare cycles of one sample, pauses at each latch instant, and
+sets the reference of the next cycle from what CMP did, until it finds the
+reference at which CMP flips. It prints the trip level less the true trough
+at each threshold. While the cell has no layout it runs on the schematic:
 
 ```
-signoff sim signoff/gc_qmeter_offset.toml peak_offset --schematic    # 245 runs, 446 CPU-minutes on commit 67b591b
+signoff sim signoff/gc_qmeter.toml peak_offset --schematic    # the short form: 7 points and 10 samples
 ```
 
 `doc/gc_peak_compare.rst` gives the ports, phases and sizes, the smoke, loop
@@ -609,9 +613,31 @@ file.
 
 ## Verification
 
-`signoff/gc_qmeter.toml` lists the built cells with `parasitics = "rc"` and
-includes `signoff/gc_qmeter.limits.toml`, a copy of the locked specification
-that `signoff` compares with the lock. The rebuilt check holds the committed
+The sign-off has two forms. Both hold the same rows with the same limits and
+judge the same design, and they differ only in the points at which each row
+runs:
+
+| configuration | includes | points | run by |
+| --- | --- | --- | --- |
+| `signoff/gc_qmeter.toml` | `signoff/gc_qmeter.limits.toml` (short form) | each row at seven points: tt; ss at 125 C, 3.0 V; sf at 125 C, 3.0 V and 5.5 V; ff and fs at 125 C, 5.5 V; ff at -40 C, 5.5 V; 10 mismatch samples at fs, 125 C, 5.5 V | CI, `make signoff` |
+| `signoff/gc_qmeter_release.toml` | `signoff/gc_qmeter_release.limits.toml` (release form) | every row at five corners over the whole supply and temperature range (45 points), 40 mismatch samples at each corner | `make release-signoff`, before a release and when a block changes |
+
+The two limits files are copies of the locked specification, which `signoff`
+compares with the lock. Both configurations also include
+`signoff/gc_qmeter_design.toml`, which lists the built cells (with
+`parasitics = "rc"`), the testbenches, the rebuilt views and the faults, so
+these are written once. The rows of the project's own on gc_ota
+(`ota_booster_pm`, `ota_low_gain` and `ota_supply`) stand in each
+configuration, at the short form's points in one and over the whole range in
+the other. On commit 511eb60 the release form took 34 minutes on eight
+cores: 19 for the testbench rows (245 runs of `peak_offset`, 45 each of
+`ota_ac`, `ota_booster` and `peak_loop`) and 15 for the faults, most of
+which is `tail_quarter` running `ota_ugf` at its 45 points one after the
+other. It was not run on two cores, where the testbench rows, which run in
+parallel, would take about four times as long. A release needs `make
+release-signoff RELEASE=--release` to end in SIGNOFF PASS.
+
+The rebuilt check holds the committed
 symbols in `xschem/primitives/` to the ones just built, the committed
 device tables in `tables/` to the ones that `make tables` just swept, and the
 committed testbench decks in `benches/` to the ones that `make benches` just
@@ -637,9 +663,15 @@ that a copy of the project takes before it is built again:
 `.ci/run` installs what it uses and checks that the tools are present. It
 then runs `make test` on the clean tree before anything else is built, builds
 the cells, netlists the schematics and the testbenches, composes the blocks, runs `make wiring`,
-`make rings` and `make units`, builds the device tables, and runs `make sizing` and `signoff run`
-whole, and prints the open items and the wall time of each
-step. The step times are kept in
+`make rings` and `make units`, builds the device tables, and runs `make sizing` and `signoff run
+signoff/gc_qmeter.toml` whole. After the sign-off, `make test-after-signoff`
+runs the tests of `tests/after_signoff/`, which compare the figures of
+signoff's runs at tt and at sf, 125 C, 5.5 V with second methods on the same
+netlists (the gain of gc_ota against Gm/Gout, its booster margins against a
+closed-loop method, the track loop's margin against the closed loop and a
+reversed probe, the mirror pole and the charge on HOLD against the sizing, and
+the residual with 100 mV planted between HOLD and OTAP). CI then prints the open
+items and the wall time of each step. The step times are kept in
 `doc/ci_budget.rst`, and the findings of the design review of the plan with
 the test or run that covers each are in `doc/design_review.rst`.
 
@@ -655,6 +687,6 @@ the test or run that covers each are in `doc/design_review.rst`.
 | `xschem/` | block schematics (`gc_ota.sch`) |
 | `xschem/primitives/` | generated symbols of the built cells |
 | `benches/` | ngspice testbenches that signoff runs (`ota_ac.spice`) |
-| `signoff/` | sign-off configuration, the specification copy and `pending` |
-| `tests/` | pytest tests, `cases/` (inputs the project writes), `faults/` (planted bugs) |
+| `signoff/` | the two sign-off configurations, the design file that both include, the copies of the locked specification and `pending` |
+| `tests/` | pytest tests, `after_signoff/` (tests that read signoff's runs), `cases/` (inputs the project writes), `faults/` (planted bugs) |
 | `doc/` | sizing guide, the gc_ota guide, CI budget and the design review table |
