@@ -1,14 +1,164 @@
 CI budget
 =========
 
-``.ci/run`` must end within 60 minutes, also on a machine with two cores.
-The plan budgets the whole run at 100 CPU-minutes, which is 50 minutes of wall
-time on two cores with some margin. Each step of ``.ci/run`` prints its wall
-time, and this page keeps the times of the last measured runs so that you can
-see how much of the hour each new cell, testbench or fault takes.
+``.ci/run`` must end within 60 minutes, also on a machine with two cores, and
+the plan budgets the whole run at 50 minutes of wall time there. Each step of
+``.ci/run`` prints its wall time. This page keeps the times of the measured
+runs, so that you can see how much of the hour each new cell, testbench or
+fault takes. The budget is kept in wall minutes on two cores, and each fault
+counts its runs in full, because signoff runs a fault's row one run after the
+other.
+
+Two forms of the sign-off
+-------------------------
+
+With every row at its 45 points in CI, 2-core runs on clean clones took
+4386 s (commit 0860643) and 4756 s (commit 3436890, with an empty HOME) with
+only ``ota_ac``, ``ota_booster`` and ``peak_loop`` in their rows, while the
+245 runs of ``peak_offset`` cost 446 CPU-minutes on their own and ran outside
+CI. So CI now runs the short form of the specification
+(``signoff/gc_qmeter.toml``: seven points, 10 mismatch samples at fs,
+125 C, 5.5 V, the ring-down at tt once it exists), and the release form
+(``signoff/gc_qmeter_release.toml``: 45 points, 40 samples at each corner)
+runs before a release. Both forms include the same design file, so CI judges
+the same cells, testbenches and faults. ``peak_offset`` runs in both.
 
 Measured runs
 -------------
+
+The CI run was made on a fresh clone of commit 81ea8ee with an empty HOME,
+alone on the 8-core machine under ``taskset -c 0,1 .ci/run``, so ``nproc``
+and ``-j`` are 2. It passed (rc 0, SIGNOFF OPEN, 9 of 9 faults) in 1153 s.
+The release form ran on a fresh clone of commit 511eb60 on all eight cores
+(``make release-signoff``, build included), and ended in SIGNOFF FAIL only
+because ``signoff/pending`` had no rows under ``gc_qmeter_release`` yet; they
+were added from its figures.
+
+.. list-table:: Wall minutes on two cores, against the plan's shares
+   :header-rows: 1
+
+   * - step
+     - plan
+     - short form, 81ea8ee, 2 cores
+     - what the step holds
+   * - install, build, blocks
+     - 5
+     - 2.9
+     - packages and tools (0 s), the venv and the netlists of ``make test``
+       (19 s), layout 26 s, block 43 s, wiring 31 s, device tables 47 s,
+       schematics, benches, rings, units and sizing 5 s
+   * - pytest
+     - 4
+     - 2.1
+     - 499 passed and 4 listed misses in 129 s
+   * - DRC, LVS, extraction of every cell and block
+     - 7
+     - 3.6
+     - DRC 24 s, LVS 89 s, extraction 103 s, partly at the same time
+   * - testbenches in the short form
+     - 22
+     - 6.1
+     - 368 s: ``ota_ac``, ``ota_booster`` and ``peak_loop`` at seven points,
+       ``peak_offset`` at seven points and 10 samples
+   * - faults
+     - 12
+     - 6.9
+     - 411 s for the nine faults, ``tail_quarter`` with ``ota_ugf`` at seven
+       points
+   * - comparisons after the sign-off
+     - none
+     - 1.2
+     - ``make test-after-signoff``, 10 passed and 3 listed misses in 73 s
+   * - total
+     - 50
+     - 19.2
+     - the signoff step took 780 s of wall time, because its checks overlap
+
+.. list-table:: The release form, commit 511eb60, 8 cores
+   :header-rows: 1
+
+   * - step
+     - wall seconds
+   * - build (venv, netlists, layout, schematics, benches, block, tables)
+     - 89
+   * - DRC, LVS, extraction
+     - 21, 28, 31
+   * - testbench rows (245 runs of ``peak_offset``, 45 each of ``ota_ac``,
+       ``ota_booster`` and ``peak_loop``)
+     - 1148
+   * - faults (``tail_quarter`` at 45 points one run after the other)
+     - 919
+   * - signoff in all
+     - 2068
+
+Review case C5 (the hour on two cores) closes with the CI run above. What
+will come next (the layout of gc_peak_compare, the ring-down at tt twice, the
+clock testbenches and ``swapped_phases``) has 28 minutes of the 50 left.
+
+Cost of each testbench
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - testbench
+     - runs in the short form
+     - wall time of one run
+     - how it was measured
+   * - ``peak_offset``
+     - 17 (7 points, 10 samples at fs, 125 C, 5.5 V)
+     - 20.6 s for a run of 8 cycles, 30.6 s for one of 10, alone on one core
+     - the tt and fs, 125 C, 5.5 V runs of the release form of commit 511eb60,
+       run again side by side on two otherwise idle cores; in the release
+       form itself, eight at a time on eight cores, the 245 runs took 17.0 to
+       42.5 s (27.7 s on average)
+   * - ``ota_ac``
+     - 7 for the rows, 7 more in ``tail_quarter``
+     - 21.5 s on the extracted gc_ota, eight at a time
+     - the 50 runs of the release form of commit 511eb60 (17.8 to 34.9 s),
+       from the times of each run folder's deck and log
+   * - ``ota_booster``
+     - 7
+     - 12.9 s on the extracted gc_ota, eight at a time
+     - the 45 runs of the same release form (at most 19.0 s)
+   * - ``peak_loop``
+     - 7, on the gc_peak_compare schematic
+     - 13.0 s, eight at a time
+     - the 45 runs of the same release form (9.2 to 18.5 s)
+
+A run of ``peak_offset`` is one transient of repeated 5.25 us cycles, each
+a precharge, a track and a compare at one reference (see
+``doc/gc_peak_compare.rst``). The models load and the operating point is
+solved once, about 4 s, and each cycle costs about 2 s alone on one core.
+The search takes 6 to 10 cycles a run for both thresholds, 8.0 on average
+over the 245 runs of the release form, and 23 of them took 10. The earlier
+search (commit 67b591b) ran a transient of its own for each reference, each
+with its operating point, 12.5 a run on average. In three pairs of runs side
+by side on two cores, its tt run cost 39.7 to 54.5 s with KLU and the same
+run of this search 21.4 to 23.4 s (a working copy before the checks of
+failed readings were added, with the same 8 cycles); it cost 89 s with
+SPARSE on the day it was added. The machine's speed moves by up to half between such measurements,
+so only runs made side by side are compared. A run of 10 cycles reaches the
+30 s a run that the plan allows, and the extracted gc_peak_compare will cost
+more a cycle; that is to be measured when the layout lands.
+
+A run of ``ota_ac`` is seven AC sweeps (two thresholds, three output levels,
+and the low margin at VTH1), two single-point AC runs for the supply
+rejection and two DC sweeps for the supply current. Each analysis solves the
+operating point again, about 0.5 s, and the models take about 2 s to load.
+A run of ``ota_booster`` loads the models once and sweeps the four booster
+loops. gc_ota is extracted with C only: with R as well, each operating point
+needed gmin stepping on about 10000 nodes and took 35 s with SPARSE and 10 s
+with KLU, which would have made each run of ``ota_ac`` cost minutes.
+
+A run of ``peak_loop`` solves eight operating points (two thresholds, two
+rectifier currents, a voltage and a current injection each) and sweeps AC
+after each. Each operating point needs dynamic gmin stepping, about 1700
+Newton iterations, because the track loop closes through the one-way
+rectifier.
+
+Earlier runs
+------------
 
 Each pair of runs below was made on a fresh clone with an empty HOME, both at
 the same time on separate cores of one 8-core machine: the 6-core run under
@@ -104,143 +254,7 @@ On commit 0860643 (with ``peak_loop`` on the schematic and the tests of
 (DRC 97 s, LVS 127 s, extraction 210 s, testbench rows 1788 s, faults
 1610 s). For most of that run ``peak_offset``'s 245 runs used the other six
 cores, so it is slower than a run alone, but the hour on two cores is not
-shown to hold with ``peak_loop`` added; it stays open under
-``gallerycells:review:C5``. On commit 2c7b346 a 6-core run, also beside
+shown to hold with ``peak_loop`` added, which kept
+``gallerycells:review:C5`` open until the short form. On commit 2c7b346 a 6-core run, also beside
 other runs, passed in 3271 s.
 
-Cost of each testbench
-----------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - testbench
-     - runs in a CI run
-     - CPU time of one run
-     - how it was measured
-   * - ``ota_ac``
-     - 45 for the rows, 45 more in ``tail_quarter``
-     - 17.8 s on the extracted gc_ota
-     - ``signoff sim signoff/gc_qmeter.toml ota_ac`` on the layout of commit
-       2aaf9a1, 801 s of CPU time for 45 runs on 8 cores
-   * - ``ota_booster``
-     - 45 for the row
-     - 9.5 s on the extracted gc_ota
-     - ``signoff sim signoff/gc_qmeter.toml ota_booster`` on the same layout,
-       428 s of CPU time for 45 runs on 8 cores
-   * - ``peak_loop``
-     - 45 for the row, on the gc_peak_compare schematic
-     - 21 s alone, 35 s with six others
-     - one run on one core of commit 2e62b22 while CI ran on six others
-       (21 s wall); ``signoff sim signoff/gc_qmeter.toml peak_loop
-       --schematic``, 1598 s of CPU time for 45 runs on 8 cores beside a CI
-       run
-   * - ``peak_offset``
-     - none: it runs outside CI (``signoff/gc_qmeter_offset.toml``)
-     - 89 s alone, 109 s with others
-     - one run of the tt point on one core of commit 67b591b, with SPARSE
-       (89 s, 13 transients, 12 s of model load); the 245 runs of
-       ``signoff sim signoff/gc_qmeter_offset.toml peak_offset --schematic``
-       on commit 67b591b, 446 CPU-minutes, 12.5 transients a run on average
-
-A run of ``ota_ac`` is seven AC sweeps (two thresholds, three output levels,
-and the low margin at VTH1), two single-point AC runs for the supply
-rejection and two DC sweeps for the supply current. Each analysis solves the
-operating point again, about 0.5 s, and the models take about 2 s to load.
-A run of ``ota_booster`` loads the models once and sweeps the four booster
-loops. On commit 58e8a89, before the repairs of gc_ota, a run of ``ota_ac``
-cost 7.9 s. The extracted gc_ota of commit 2aaf9a1 is extracted with C only:
-with R as well, each operating point needed gmin stepping on about 10000
-nodes and took 35 s with SPARSE and 10 s with KLU, which would have made each
-run of ``ota_ac`` cost minutes.
-
-A run of ``peak_loop`` solves eight operating points (two thresholds, two
-rectifier currents, a voltage and a current injection each) and sweeps AC
-after each. Each operating point needs dynamic gmin stepping, about 1700
-Newton iterations, because the track loop closes through the one-way
-rectifier. An earlier form of the deck changed the thresholds with
-``alterparam`` and ``reset``, which parses the whole deck again, and cost
-37 s a run; the bench now alters the sources alone (21 s).
-
-A run of ``peak_offset`` is a search of about six transients for each
-threshold. Each transient covers 5.2 us with steps of at most 10 ns and
-costs about 2.4 s and 1 s for its operating point with KLU, on one core
-while CI ran on others;
-with steps of 25 ns the held level moved by 0.5 mV, against 0.07 mV at
-10 ns. Run beside seven others on the 8-core machine, the first 34 runs took
-138 s of wall time on average, because the runs share its memory
-bandwidth.
-
-Plan against measurement
-------------------------
-
-The plan sets these shares of the 100 CPU-minutes.
-
-.. list-table:: Planned CPU-minutes
-   :header-rows: 1
-
-   * - step
-     - planned
-     - measured on 2 cores
-   * - install and build
-     - 8
-     - 4.0 with the block, the device tables and the wiring, ring and unit steps
-       (wall time, 122 s on commit 2aaf9a1)
-   * - pytest
-     - 5
-     - 3.9 at most (wall time, 117 s)
-   * - DRC, LVS, extraction of all cells
-     - 14
-     - 5.8 at most for 38 cells (DRC 26 s, LVS 71 s, extraction 77 s of wall
-       time)
-   * - testbenches at corners and samples
-     - 52
-     - 20.1 at most for 45 runs each of ``ota_ac`` and ``ota_booster``
-       (wall time, 604 s)
-   * - faults
-     - 21
-     - 29.9 at most (wall time, 896 s), most of it ``tail_quarter``
-
-The specification holds both mismatch rows at all five process corners,
-with 40 samples each. ``peak_offset`` prints both residuals in one run, and
-signoff shares each run between the two rows and between the two systematic
-rows (seen with a stand-in deck that printed fixed figures), so the four
-rows ask for 200 sample runs and 45 runs without mismatch.
-
-Where the hour goes
-^^^^^^^^^^^^^^^^^^^
-
-The plan's 10 s a sample does not hold. A search takes about six transients
-a threshold (12.5 a run on average), and a run cost 89 s on one core (see
-Cost of each testbench). The 245 runs of ``signoff sim
-signoff/gc_qmeter_offset.toml peak_offset --schematic`` on commit 67b591b
-took 446 CPU-minutes (74 minutes of wall time on six to eight cores, beside a
-CI run), against the 120 CPU-minutes that two cores give in the whole hour.
-Even 245 runs of a deck that only prints two figures took 6 min 55 s on two
-cores, because each run loads the models. ``peak_offset`` therefore runs
-outside CI, and its four rows stay in ``signoff/pending``. No row, corner or
-sample is dropped from that run; the whole step was not timed on two cores,
-where it would take about 3.7 hours at 109 s a run.
-
-The other testbenches still to come, at the cost per run that the plan
-expects:
-
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - runs
-     - CPU-minutes at the expected cost
-   * - ``q_error``, ``supply_current`` and the clock rows
-     - about 10
-     - 5
-   * - ``swapped_phases``, a fault on ``q_error``
-     - 2
-     - 2
-
-The testbench and fault load of the plan is what decides whether the hour
-holds on two cores. It stays open in ``signoff/pending`` under
-``gallerycells:review:C5``. A fault on a spec row repeats that row at every
-point one run at a time, so each such fault costs the wall time of its row
-on one core. Each testbench's cost per run must be measured and added here
-when it is added to the configuration.

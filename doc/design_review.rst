@@ -12,7 +12,8 @@ findings of the later review that the plan's review table lists under the
 same ids, and rows N1 and N2 came from trying the README's commands on a
 fresh clone as a new user would. Rows B1 to B4 are the plan's review rows of
 the first gc_peak_compare, and row V1 came from the first run of the
-device-voltage check on its smoke transient. Read a row
+device-voltage check on its smoke transient. Row D1 came from a clean-clone
+CI run on two cores, and its fix is the two forms of the sign-off. Read a row
 from left to right: the failing case, its severity in the words of the design
 review of the plan, the fix that the architecture plan now holds, and the test
 or run that must show the fault gone. Where a later finding broke an earlier
@@ -135,9 +136,9 @@ run exists and passes.
        stops at the V2 decision and ``gc_qmeter`` may be extracted with C
        only. ``.ci/run`` prints the wall time of each step, and the cost of
        each bench per run is measured when the bench is added.
-     - In part, ``.ci/run`` under ``taskset -c 0,1`` with step times recorded
-       in the CI budget document, for the layout cells built so far. The bench
-       and fault load is not built yet (``gallerycells:review:C5``). The plan
+     - ``.ci/run`` under ``taskset -c 0,1`` with step times recorded in the
+       CI budget document: 1153 s on commit 81ea8ee with the short form (row
+       D1). The ring-down and the clock testbenches are not built yet. The plan
        kept R and C for gc_ota, but on its composed layout every operating
        point of ``ota_ac`` needed gmin stepping on about 10000 nodes (34.9 s
        for one operating point with SPARSE, 9.7 s with KLU, at ss, 3.0 V,
@@ -244,7 +245,7 @@ run exists and passes.
        threshold has a separate row and systematic row in the specification.
        Mismatch rows run at all five corners.
      - ``peak_offset`` prints ``residual_v1_mv`` and ``residual_v2_mv``,
-       and each row takes its own: in the release form of the sign-off (``signoff run signoff/gc_qmeter_release.toml``) on commit 511eb60 VTH2 reaches 2.493 mV (|mean| + 3 sigma
+       and each row takes its own: in the release form of the sign-off (``signoff run signoff/gc_qmeter_release.toml``) on commit 511eb60 VTH2 reaches 2.493 mV (\|mean\| + 3 sigma
        at fs_5v5_hot) while VTH1 reaches 2.003 mV there. Pending:
        ``gc_qmeter:spec:offset_residual_v1``,
        ``gc_qmeter:spec:offset_residual_v2``,
@@ -349,10 +350,11 @@ run exists and passes.
        ring-down stops at the V2 decision and ``gc_qmeter`` may be extracted
        with C only. ``.ci/run`` prints the wall time of each step, and the
        cost of each bench per run is measured when the bench is added.
-     - In part, ``.ci/run`` under ``taskset -c 0,1`` with step times recorded
-       in the CI budget document, for the layout cells built so far. The bench
-       and fault load is not built yet and stays open under
-       ``gallerycells:review:C5``.
+     - ``.ci/run`` on a clean clone of commit 81ea8ee, alone under
+       ``taskset -c 0,1``: 1153 s with the short form of the sign-off (row
+       D1), step times in ``doc/ci_budget.rst``. The ring-down, supply and
+       clock testbenches are not built yet, and each issue that adds one
+       measures the run again.
    * - L1
      - A random draw of 27 layout faults over ``gc_ota_pair``,
        ``gc_clock_pair`` and ``gc_limit_pair_p_uneven``, each rebuilt with
@@ -620,3 +622,21 @@ run exists and passes.
        rails (5.77 V at most). Open: ``gallerycells:review:V1``.
      - ``tests/test_peak_smoke.py``: every device within its ratings at tt,
        27 C, 5 V and at ss, 125 C, 3.0 V; the 5.5 V point is a listed miss.
+   * - D1
+     - ``.ci/run`` on a clean clone under ``taskset -c 0,1`` took 4,756 s
+       (signoff's rows 1,808 s, faults 2,052 s) with only gc_ota and
+       ``peak_loop`` in its rows, while ``peak_offset``'s 245 runs cost 446
+       CPU-minutes and ran outside CI, so the offset rows could not be signed
+       off; the ring-down and three layouts are still to come.
+     - CI over the hour on every machine of this kind
+     - Two locked forms with the same rows and limits: the short form in CI
+       (seven points, 10 samples at fs, 125 C, 5.5 V), the release form at
+       every point before a release, both including one design file. The
+       project's own rows stand in each form at its points. ``peak_offset``
+       searches in one transient of repeated cycles (6 to 10 a run), and
+       comparisons with signoff's figures run after it.
+     - ``.ci/run`` on a clean clone of commit 81ea8ee, alone under
+       ``taskset -c 0,1``: rc 0, SIGNOFF OPEN, 9 of 9 faults, 1153 s
+       (pytest 129 s, signoff 780 s, comparisons after it 73 s). The release
+       form on eight cores on commit 511eb60: 2068 s, every row at every
+       point (``doc/ci_budget.rst``).

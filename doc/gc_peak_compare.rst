@@ -372,7 +372,7 @@ The offset bench
 ``xschem/tb/peak_offset.sch``, netlisted by ``make benches`` into
 ``benches/peak_offset.spice``, measures the residual after offset
 cancellation for the rows ``offset_residual_v1`` and ``offset_residual_v2``
-(|mean| + 3 sigma of the mismatch samples, within 2 mV) and their
+(\|mean\| + 3 sigma of the mismatch samples, within 2 mV) and their
 systematic rows (without mismatch). For each threshold it searches for the
 reference at which CMP flips.
 
@@ -492,14 +492,14 @@ signoff/gc_qmeter_release.toml``) on commit 511eb60, on eight cores, ran all
 the five corners, and the 45 points without mismatch). Every search found
 its trip, in 6 to 10 cycles a run (8.0 on average).
 
-.. list-table:: Mismatch rows, 40 samples each (limit: |mean| + 3 sigma within 2 mV)
+.. list-table:: Mismatch rows, 40 samples each (limit: \|mean\| + 3 sigma within 2 mV)
    :header-rows: 1
 
    * - corner
      - VTH1 mean, sigma
-     - VTH1 |mean| + 3 sigma
+     - VTH1 \|mean\| + 3 sigma
      - VTH2 mean, sigma
-     - VTH2 |mean| + 3 sigma
+     - VTH2 \|mean\| + 3 sigma
    * - tt
      - -0.934, 0.279 mV
      - 1.772 mV
@@ -527,9 +527,9 @@ its trip, in 6 to 10 cycles a run (8.0 on average).
      - 2.493 mV, missed
 
 The sigma is the sample's (40 - 1 in the denominator); signoff's figure
-equals |mean| + 3 sigma computed so from the 40 residuals of each run's log.
+equals \|mean\| + 3 sigma computed so from the 40 residuals of each run's log.
 The earlier search (commit 67b591b) gave the same table within 9 uV of
-mean and 16 uV of |mean| + 3 sigma.
+mean and 16 uV of \|mean\| + 3 sigma.
 
 Without mismatch, over the 45 points, the VTH1 residual lies between
 -1.926 mV (ff, 125 C, 5.5 V) and -0.446 mV, so
@@ -597,14 +597,14 @@ Device voltages
 
 ``gallerycells.voltages`` (``python -m gallerycells.voltages RAW NETLIST...``)
 flattens the deck and its subcircuits to every thick-oxide transistor, reads
-ngspice's binary raw file of the transient and prints the largest |Vds|,
-|Vgs| and |Vgb| with the device and the time, against 10.5 V and 5.5 V (the
+ngspice's binary raw file of the transient and prints the largest \|Vds\|,
+\|Vgs\| and \|Vgb\| with the device and the time, against 10.5 V and 5.5 V (the
 kit's 10.5 V and 5 V, "XSCHEM Device symbols for the Google-Skywater SKY130
 Process Design Kit (PDK)", section Device list, with the plan's 10 % on the
 gate). The smoke bench writes the raw file of its first case, and
 ``tests/test_peak_smoke.py`` runs the check on it at each point. It also
-compares the |Vds| of the rectifier's output cascode that the check reports
-with the deck's own ``meas`` of |V(HOLD) - V(xdut.xrect.xout)| (2.46 V at
+compares the \|Vds\| of the rectifier's output cascode that the check reports
+with the deck's own ``meas`` of \|V(HOLD) - V(xdut.xrect.xout)\| (2.46 V at
 fs, 125 C, 5.5 V; equal within 1 mV at tt).
 
 The first run of the check found the buffer's drain kicked to -0.65 V when
