@@ -99,8 +99,9 @@ $(VENV)/done: pyproject.toml
 test: $(VENV)/done netlists schematics
 	$(VENV)/bin/python -m pytest -q
 
-# Compare the figures of the last sign-off with second methods
+# Compare the figures of the last sign-off with second methods (run it first if there is none)
 test-after-signoff: $(VENV)/done
+	test -d build/signoff/gc_qmeter/spec || $(MAKE) signoff
 	$(VENV)/bin/python -m pytest -q tests/after_signoff
 
 signoff: $(VENV)/done layout schematics block tables

@@ -22,7 +22,7 @@ On a fresh machine with the tools below, these commands are all you need:
 
 ```
 make signoff    # build every cell and the device tables into build/ and run the short form of the sign-off
-make test-after-signoff  # compare the figures of the last sign-off with second methods
+make test-after-signoff  # compare the figures of the last sign-off with second methods (runs it first on a fresh clone)
 make release-signoff     # the release form of the sign-off: every row at every point
 make schematics # netlist the block schematics in xschem/ into build/spice
 make block      # compose each block's layout from its built cells into build/gds
