@@ -13,7 +13,8 @@ same ids, and rows N1 and N2 came from trying the README's commands on a
 fresh clone as a new user would. Rows B1 to B4 are the plan's review rows of
 the first gc_peak_compare, and row V1 came from the first run of the
 device-voltage check on its smoke transient. Row D1 came from a clean-clone
-CI run on two cores, and its fix is the two forms of the sign-off. Read a row
+CI run on two cores, and its fix is the two forms of the sign-off. Row D5 is
+the plan's review row of the same id, from a random draw of layout faults. Read a row
 from left to right: the failing case, its severity in the words of the design
 review of the plan, the fix that the architecture plan now holds, and the test
 or run that must show the fault gone. Where a later finding broke an earlier
@@ -640,3 +641,30 @@ run exists and passes.
        (pytest 129 s, signoff 780 s, comparisons after it 73 s). The release
        form on eight cores on commit 511eb60: 2068 s, every row at every
        point (``doc/ci_budget.rst``).
+   * - D5
+     - A random draw of layout faults at review (seed 4242, 40 mutants over
+       13 cells and 24 more on gc_ota's routing) caught every real fault but
+       one: one finger of gc_ota_fold's XOUT2 branch drawn at 4.5 um for
+       5 um. netgen merges the 14 parallel fingers and compares their summed
+       width within 1 %, and the cut moves it by 0.71 %. The same holds for
+       gc_ota_load (14 a side) and gc_ota_tail (28).
+     - real layout fault passes sign-off
+     - The unit check (``make units``) also reads every built cell of
+       transistor rows. It measures each kit device instance from the
+       layout (W and L of each gate, the gates as fingers) and holds it to
+       its row's W, L and finger count, which each primitive's
+       ``unit_rows()`` writes from the instance table's sizes, within
+       0.0025 um. ``signoff/pending`` keeps the row
+       ``gallerycells:tool:transistor_unit_size`` for the LVS limit.
+     - ``[[fault]] bank_finger_width`` (``tests/faults/bank_finger_width.patch``,
+       the first finger of gc_ota_fold's XOUT1 branch at 4.5 um), caught by
+       ``make units`` in ``signoff run``. On the patched copy the unit check
+       printed unit M1 at 4.500 um and ``signoff run --only lvs`` passed all
+       49 cells (the fault as the review found it, passing LVS). A finger of
+       XOUT2 drawn by the generator at 4.5 um leaves its drain below the top
+       track, which LVS caught as an open, so the patch cuts XOUT1. The
+       draw's own mutant was not rebuilt here. ``tests/test_unitcheck.py``
+       holds a unit 3 nm narrow or long (fails) and 2 nm (passes), a unit of
+       each of two rows drawn at the other row's length, a unit one finger
+       short, unequal gates in one unit, a missing unit, and a missing or
+       garbled GDS.

@@ -121,3 +121,12 @@ class DiffPair(rows.Transistors):
 
     def symbol(self, generator):
         return symbol(self.ports, self.inputs, generator)
+
+    def unit_rows(self):
+        """The row of units that the unit check expects: (label, [(name, w, l, fingers)]).
+
+        Written from the pair's sizes, not from the generator's parameters.
+        """
+        fingers = {"D": 1, "A": self.fingers // 2, "B": self.fingers // 2}
+        return [("pair", [(f"{role}{index}", self.w, self.l, fingers[role])
+                          for index, role in enumerate(PATTERN)])]

@@ -85,6 +85,22 @@ class Inverter:
     def read_probe(self, folder, probe):
         return self.rows()[0].read_probe(folder, probe)
 
+    def unit_rows(self):
+        """The rows of units that the unit check expects: (label, [(name, w, l, fingers)]).
+
+        Written from the stage's sizes, not from the generator's parameters:
+        a dummy of full size at each end of each row.
+        """
+        found = []
+        for row in self.rows():
+            letter = row.kind.upper()
+            units = [(f"{letter}D0", row.w, row.l, 1)]
+            units += [(f"{letter}F{index}", row.w, row.l, 1)
+                      for index in range(1, row.fingers + 1)]
+            units.append((f"{letter}D{row.fingers + 1}", row.w, row.l, 1))
+            found.append((f"{row.kind}-type", units))
+        return found
+
     def probes(self):
         found = []
         for row in self.rows():

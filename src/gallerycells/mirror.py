@@ -191,6 +191,19 @@ class CascodeMirror(rows.Transistors):
         bottom = dict(units[0][1], topc=0, botc=1)
         return [(branch, bottom if branch == 1 else parameters) for branch, parameters in units]
 
+    def unit_rows(self):
+        """The rows of units that the unit check expects: (label, [(name, w, l, fingers)]).
+
+        Written from the mirror's sizes, not from the generator's parameters:
+        every unit is one finger, the dummies at each end as wide as the rest.
+        """
+        found = [("mirror", [(f"M{index}", self.w, self.l, 1)
+                             for index in range(sum(self.branches) + 2)])]
+        if not self.simple:
+            found.append(("cascode", [(f"C{index}", self.w, self.cascode_l, 1)
+                                      for index in range(sum(self.cascode_fingers) + 2)]))
+        return found
+
     def probes(self):
         units = self.mirror_row() + self.cascode_row()
         return [(self.model, parameters) for parameters in rows.distinct(units)]

@@ -98,6 +98,22 @@ class Switch:
     def read_probe(self, folder, probe):
         return read_device(folder, probe)
 
+    def unit_rows(self):
+        """The rows of units that the unit check expects: (label, [(name, w, l, fingers)]).
+
+        Written from the switch's sizes, not from the generator's parameters:
+        a dummy of half the width at each end of each side.
+        """
+        found = []
+        for side in self.sides():
+            letter = side.kind.upper()
+            units = [(f"{letter}A0", side.w / 2, side.l, 1)]
+            units += [(f"{letter}S{index}", side.w, side.l, 1)
+                      for index in range(1, side.fingers + 1)]
+            units.append((f"{letter}B{side.fingers + 1}", side.w / 2, side.l, 1))
+            found.append((f"{side.kind}-type", units))
+        return found
+
     def probes(self):
         found = []
         for side in self.sides():

@@ -30,7 +30,7 @@ make test       # run the tests
 make sizing     # print every budget of the plan and check the first sizes
 make wiring     # extract the last build and print the wiring capacitance of each port
 make rings      # check that each device of the last build lies inside a closed tap ring
-make units      # check that each MiM unit of the last build has its array's size
+make units      # check that each MiM unit and each transistor unit of the last build has its array's or row's size
 make netlists   # write every cell's subcircuit and symbol into build/, without Magic
 make benches    # netlist the testbenches of xschem/tb into build/benches
 ```
@@ -493,6 +493,38 @@ cell or more than one, or when it holds no transistor and no MiM capacitor. A
 gate that lies partly in N-well also fails. Note that the check looks only at
 the shape of the rings. Their width, contacts and net are left to DRC and LVS.
 
+## Unit check
+
+LVS has the same limit on transistor rows as on MiM arrays (see MimArray):
+netgen merges the parallel fingers of a branch, so one finger of the 14 of a
+gc_ota_fold branch drawn at 0.9 W moves the branch by 0.71 % and passes LVS,
+and so would a finger of gc_ota_load (14 a side) or gc_ota_tail (28). Beside
+the MiM arrays, `make units` reads every built cell of DiffPair,
+CascodeMirror, Switch and Inverter rows in the instance tables. It measures
+each kit device instance that the primitive placed from the layout itself:
+every gate (poly over diffusion) gives W along the poly and L between the
+source and drain on its two sides, and the gates inside one instance's
+diffusion are its fingers. Each instance, by the name that Magic wrote for
+it, must have the W, L and finger count of its row within 0.0025 um. Each
+primitive's `unit_rows()` writes those from the instance table's sizes, not
+from the generator's parameters (a switch's dummies at half width). A unit
+with unequal gates, a gate in no unit, a missing unit or one in no row fails
+too.
+
+```
+gc_ota_fold.gds: 48 transistor units (rows: mirror 30, cascode 18): pass
+unitcheck: FAILED gc_ota_fold.gds: unit M1 of the mirror row at (4.37, 2.25) is W 4.500 L 2.000 um, 1 finger, drawn for W 5 L 2 um, 1 finger
+```
+
+The second line is the fault `bank_finger_width` (section Verification); on its patched copy
+`signoff run --only lvs` passed all 49 cells. The LVS limit stays open as
+the `tool:` row `gallerycells:tool:transistor_unit_size`.
+
+Run it on the last build with `make units`, or name the folder yourself with
+`python -m gallerycells.unitcheck --gds build/gds`. It prints one line per
+cell and each failure on stderr, and exits with 1 when any cell fails; a
+missing or unreadable GDS counts as failed.
+
 ## Sizing
 
 `gallerycells.sizing` recomputes every budget of the plan, from the
@@ -645,7 +677,7 @@ netlisted. After a
 change to a primitive, run `make symbols`, and after a change to the sweep,
 run `make device-tables`, then commit the result.
 
-Nine planted faults are run on every build, each a patch in `tests/faults/`
+Ten planted faults are run on every build, each a patch in `tests/faults/`
 that a copy of the project takes before it is built again:
 
 | fault | what the patch does | caught by |
@@ -657,6 +689,7 @@ that a copy of the project takes before it is built again:
 | `inverter_dummy_width` | draws the left dummy of both rows of every inverter at 0.9 W | LVS |
 | `ring_deleted` | leaves out the guard ring of gc_clock_pair | the ring check (`make rings`) |
 | `mim_dummy_width` | draws the corner dummy of every MiM array at 0.9 W | the unit check (`make units`) |
+| `bank_finger_width` | draws one finger of gc_ota_fold's XOUT1 branch at 0.9 W | the unit check (`make units`) |
 | `tail_quarter` | draws the tail of gc_ota at a quarter of its width in the instance table | the `ota_ugf` row |
 | `booster_short` | makes the composer route booster A's output pin on FA instead of GCA | LVS |
 
