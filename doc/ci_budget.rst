@@ -26,53 +26,56 @@ the same cells, testbenches and faults. ``peak_offset`` runs in both.
 Measured runs
 -------------
 
-The CI run was made on a fresh clone of commit 81ea8ee with an empty HOME,
-alone on the 8-core machine under ``taskset -c 0,1 .ci/run``, so ``nproc``
-and ``-j`` are 2. It passed (rc 0, SIGNOFF OPEN, 9 of 9 faults) in 1153 s.
-The release form ran on a fresh clone of commit 511eb60 on all eight cores
-(``make release-signoff``, build included), and ended in SIGNOFF FAIL only
-because ``signoff/pending`` had no rows under ``gc_qmeter_release`` yet; they
-were added from its figures.
+The CI run was made on a fresh clone of commit 550b8b6 (the unit check of
+transistor rows and the tenth fault, ``bank_finger_width``) with an empty
+HOME, alone on the 8-core machine under ``taskset -c 0,1 .ci/run``, so
+``nproc`` and ``-j`` are 2. It passed (rc 0, SIGNOFF OPEN, 10 of 10 faults)
+in 1279 s. The run before it, on commit 81ea8ee with nine faults, took
+1153 s; the new fault builds every cell again and runs ``make units``, and
+the faults' step grew from 411 s to 480 s. The release form ran on a fresh
+clone of commit 511eb60 on all eight cores (``make release-signoff``, build
+included), and ended in SIGNOFF FAIL only because ``signoff/pending`` had no
+rows under ``gc_qmeter_release`` yet; they were added from its figures.
 
 .. list-table:: Wall minutes on two cores, against the plan's shares
    :header-rows: 1
 
    * - step
      - plan
-     - short form, 81ea8ee, 2 cores
+     - short form, 550b8b6, 2 cores
      - what the step holds
    * - install, build, blocks
      - 5
-     - 2.9
-     - packages and tools (0 s), the venv and the netlists of ``make test``
-       (19 s), layout 26 s, block 43 s, wiring 31 s, device tables 47 s,
-       schematics, benches, rings, units and sizing 5 s
+     - 2.7
+     - packages and tools (0 s), layout 27 s, block 54 s, wiring 34 s,
+       device tables 48 s, schematics, benches, rings, units and sizing 3 s
    * - pytest
      - 4
-     - 2.1
-     - 499 passed and 4 listed misses in 129 s
+     - 2.7
+     - ``make test`` 163 s with the venv and the netlists; 516 passed and 4
+       listed misses in 134 s
    * - DRC, LVS, extraction of every cell and block
      - 7
-     - 3.6
-     - DRC 24 s, LVS 89 s, extraction 103 s, partly at the same time
+     - 3.0
+     - DRC 25 s, LVS 78 s, extraction 80 s, partly at the same time
    * - testbenches in the short form
      - 22
-     - 6.1
-     - 368 s: ``ota_ac``, ``ota_booster`` and ``peak_loop`` at seven points,
+     - 6.2
+     - 374 s: ``ota_ac``, ``ota_booster`` and ``peak_loop`` at seven points,
        ``peak_offset`` at seven points and 10 samples
    * - faults
      - 12
-     - 6.9
-     - 411 s for the nine faults, ``tail_quarter`` with ``ota_ugf`` at seven
+     - 8.0
+     - 480 s for the ten faults, ``tail_quarter`` with ``ota_ugf`` at seven
        points
    * - comparisons after the sign-off
      - none
-     - 1.2
-     - ``make test-after-signoff``, 10 passed and 3 listed misses in 73 s
+     - 1.6
+     - ``make test-after-signoff``, 10 passed and 3 listed misses in 95 s
    * - total
      - 50
-     - 19.2
-     - the signoff step took 780 s of wall time, because its checks overlap
+     - 21.3
+     - the signoff step took 854 s of wall time, because its checks overlap
 
 .. list-table:: The release form, commit 511eb60, 8 cores
    :header-rows: 1
@@ -91,9 +94,10 @@ were added from its figures.
    * - signoff in all
      - 2068
 
-Review case C5 (the hour on two cores) closes with the CI run above. What
-will come next (the layout of gc_peak_compare, the ring-down at tt twice, the
-clock testbenches and ``swapped_phases``) has 28 minutes of the 50 left.
+Review case C5 (the hour on two cores) closed with the run on commit
+81ea8ee. What will come next (the layout of gc_peak_compare, the ring-down
+at tt twice, the clock testbenches and ``swapped_phases``) has 28.7 minutes
+of the 50 left after the run on commit 550b8b6.
 
 Cost of each testbench
 ----------------------

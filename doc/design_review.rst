@@ -658,7 +658,8 @@ run exists and passes.
        ``gallerycells:tool:transistor_unit_size`` for the LVS limit.
      - ``[[fault]] bank_finger_width`` (``tests/faults/bank_finger_width.patch``,
        the first finger of gc_ota_fold's XOUT1 branch at 4.5 um), caught by
-       ``make units`` in ``signoff run``. On the patched copy the unit check
+       ``make units`` in ``signoff run``: 10 of 10 faults in the CI run of
+       commit 550b8b6 on two cores (``doc/ci_budget.rst``). On the patched copy the unit check
        printed unit M1 at 4.500 um and ``signoff run --only lvs`` passed all
        49 cells (the fault as the review found it, passing LVS). A finger of
        XOUT2 drawn by the generator at 4.5 um leaves its drain below the top
