@@ -13,8 +13,10 @@ same ids, and rows N1 and N2 came from trying the README's commands on a
 fresh clone as a new user would. Rows B1 to B4 are the plan's review rows of
 the first gc_peak_compare, and row V1 came from the first run of the
 device-voltage check on its smoke transient. Row D1 came from a clean-clone
-CI run on two cores, and its fix is the two forms of the sign-off. Row D5 is
-the plan's review row of the same id, from a random draw of layout faults. Read a row
+CI run on two cores, and its fix is the two forms of the sign-off. Rows D2
+to D5 are the plan's review rows of the same ids: D2 to D4 from a split of
+the peak detector's residual by simulation, D5 from a random draw of layout
+faults. Read a row
 from left to right: the failing case, its severity in the words of the design
 review of the plan, the fix that the architecture plan now holds, and the test
 or run that must show the fault gone. Where a later finding broke an earlier
@@ -554,12 +556,17 @@ run exists and passes.
        level shift of the mirror gates and an ideal level shift were tried
        and recorded in ``doc/gc_peak_compare.rst``; none meets the bound.
        Open: ``gallerycells:review:B1`` in ``signoff/pending``.
-     - ``make sizing`` (turn-off check, 0.19 V against the floor of 0.47 V,
-       printed as open); ``tests/test_peak_smoke.py``: HOLD falls 1.66 to
-       3.39 mV after the trough at the three points, a listed miss;
-       the release form of the sign-off (``signoff run signoff/gc_qmeter_release.toml``) on commit 511eb60: the residual is negative at every corner and point,
-       and the VTH2 systematic row misses by up to 1.34 mV (sf, 125 C,
-       5.5 V).
+     - Before the level shift of row D2: ``make sizing`` (turn-off check,
+       0.19 V against the floor of 0.47 V); the release form of the
+       sign-off on commit 511eb60: the residual negative at every point, the
+       VTH2 systematic row missed by up to 1.34 mV (sf, 125 C, 5.5 V). With
+       the level shift and the preset (rows D2 and D3): ``make sizing``
+       meets the turn-off check (0.22 V over the floor, ff, 125 C, 5.5 V);
+       ``signoff sim signoff/gc_qmeter_release.toml peak_offset
+       --schematic`` meets the four offset rows
+       (``doc/gc_peak_compare.rst``). ``tests/test_peak_smoke.py``: HOLD
+       still falls 1.61 to 3.43 mV after the trough at the three points, a
+       listed miss, and ``gallerycells:review:B1`` stays open for it.
    * - B2
      - Loads on the mirror node cost loop margin: 49.2 degrees at 0.12 uA
        with the built switch and clamp (ss, 3.0 V, 125 C), 40.0 degrees with
@@ -641,6 +648,70 @@ run exists and passes.
        (pytest 129 s, signoff 780 s, comparisons after it 73 s). The release
        form on eight cores on commit 511eb60: 2068 s, every row at every
        point (``doc/ci_budget.rst``).
+   * - D2
+     - At sf, 125 C, 5.5 V OUT falls to 0.27 V at 4 nA of rectifier
+       current, where the OTA's gain collapses; HOLD - VIN in track goes
+       from -1.8 mV at 120 nA to -8.0 mV at 4 nA, and the stored trough lands
+       2.5 mV low at VTH2 (residual -3.34 mV).
+     - binding offset rows fail at hot, high supply
+     - A level shift between OUT and the track switch: a common-gate PMOS
+       (``gc_pc_shift``, ten 10/0.5 um fingers) with its gate on the mirror
+       input's middle node XIN and its well on OUT, carrying a standing
+       1.25 uA to a sink below it (``gc_pc_shift_sink``, 5/4 um, fed from
+       the IBR reference). OUT sits a VSG above XIN and hardly moves with
+       the rectifier's current, because XIN falls as the input cascode
+       takes more current. The OTA sources the standing current in both
+       phases, because in compare the sink still draws it through the
+       shift, so its offset is stored and cancelled. Tried first, in decks
+       outside the project (not committed): an NMOS diode (10/0.5 or
+       40/0.5 um) shifted 0.6 to 0.9 V, most of it body effect, and put OUT
+       at 2.15 to 2.36 V at 6 uA and 3.0 V; a sink gated from VC sat in
+       triode and gave up to 4.9 mV; a PMOS diode with its well on OUT met
+       the four offset rows in the release form but put OUT at 1.72 V at
+       0.12 uA at ff, -40 C, 3.0 V, where the loop kept only 47.5 degrees
+       (four points of 45 under the row); a common-gate PMOS with its gate
+       on VSS mended 3.0 V but left 45.1 degrees at ff, 125 C, 5.5 V.
+     - ``make sizing``: the rectifier turns off at OUT = 0.68 V, 0.22 V over
+       the OTA's floor (ff, 125 C, 5.5 V), and OUT stays at 1.67 V or less
+       at the largest rectifier current (31.1 uA into the mirror, sf, -40 C,
+       3.0 V), against 2.26 V with a diode. The release form of
+       ``peak_offset`` and ``peak_loop`` on the schematic
+       (``doc/gc_peak_compare.rst``). The split of the residual into its
+       four parts was not run here.
+   * - D3
+     - OUT starts compare from its rail, stays at 0.26 to 0.35 V and reaches
+       the buffer's trip only in the last 0.5 us of 2.5 us, costing -0.4 to
+       -1.0 mV at every point.
+     - binding offset rows lose half their room
+     - For a delay after PHI falls, two switches in series join the buffer
+       input, and through the buffer switch OUT, to a trip replica
+       (``gc_pc_replica``, the buffer's input device twice at half its
+       current, so 30 to 60 mV below the trip and CMP stays 0). The delay is
+       a bias stage of the buffer's cell charging a 116 fF MOS capacitor
+       (``gc_pc_delay_cap``) from its 2.5 uA load, and two inverters. OUT is
+       not parked off its rail in late track.
+     - ``tests/test_peak_compare_error.py`` with
+       ``tests/cases/peak_compare_error.spice`` (HOLD held by a source, OUT
+       railed low in late track): the reference at the latch lies
+       0.012 mV from the DC offset at tt, 27 C, 5 V (VTH2). The same deck at
+       five points and both thresholds: 0.004 to 0.051 mV (table in
+       ``doc/gc_peak_compare.rst``).
+   * - D4
+     - With 50 fF of wiring on the mirror node the loop margin at sf, 125 C,
+       5.5 V falls from 51.0 to 45.9 degrees.
+     - peak_loop_pm fails after extraction
+     - The level shift moves the mirror pole from 7.5 to 14.5 MHz at sf,
+       125 C, 5.5 V. The target of 55 degrees with 50 fF added was missed
+       in three attempts, each with 50 fF on the mirror node at the seven
+       points of the short form (decks outside the project, not committed):
+       the shift with the 5:1 mirror, 52.1 degrees at least (ff, 125 C,
+       5.5 V); a 6:1 mirror (a lower crossover), 59.2 degrees, but the VTH1
+       mismatch row then read 2.07 mV at fs, 125 C, 5.5 V in 10 samples, so
+       it was not taken; the shift at 2.5 uA with the 5:1 mirror, 52.5
+       degrees (ss, 125 C, 3.0 V). The 5:1 mirror stays.
+     - ``signoff sim signoff/gc_qmeter_release.toml peak_loop --schematic``
+       (``doc/gc_peak_compare.rst``); peak_loop on the extracted cell waits
+       for the layout (``gc_qmeter:spec:peak_loop_pm``).
    * - D5
      - A random draw of layout faults at review (seed 4242, 40 mutants over
        13 cells and 24 more on gc_ota's routing) caught every real fault but

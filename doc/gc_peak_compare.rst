@@ -80,9 +80,12 @@ Phases
    * - compare
      - 0
      - 0
-     - S_ref, the select switch of SEL, mirror clamp, buffer switch
+     - S_ref, the select switch of SEL, mirror clamp, buffer switch; for the
+       preset delay after PHI falls also both preset switches
      - OTA N takes the threshold; the mirror input is held at VSS, so the
-       OTA is open loop and OUT goes to the buffer
+       OTA is open loop and OUT goes to the buffer. During the preset delay
+       (about 80 to 150 ns) OUT and the buffer input sit on the trip
+       replica, just below the buffer's trip
 
 Circuit and sizes
 -----------------
@@ -96,12 +99,24 @@ The sizes are the rows of ``blocks/gc_peak_compare/instances.toml``, which
   inverse phase). S_in joins VIN to OTA N on PHI and S_ref joins the selected
   threshold on PHI_B. The select gates pass VTH1 on SEL_B and VTH2 on SEL.
 - Rectifier: ``gc_rect_mirror``, a wide-swing NMOS cascode mirror 5:1
-  (k = 0.2). Its units are 1.63/1 um, the least width that the cascode
+  (k = 0.2) with its middle nodes as ports (XIN for the level shift's gate).
+  Its units are 1.63/1 um, the least width that the cascode
   row's four tracks allow, with cascodes of 1.63/0.5 um; the smaller
   mirror-node capacitance shortens the tail after the trough (row B1
   below). Its cascode gates VC come from ``gc_rect_bias``, a 1/4 um NMOS
   diode at 5 uA, fed from IBR by ``gc_pc_bias_p``.
-- Track switch ``gc_pc_track`` (NMOS 2/0.5 um) from OUT to the mirror input
+- Level shift ``gc_pc_shift`` (review row D2): a common-gate PMOS of ten
+  10/0.5 um fingers from OUT to the node X, its gate on XIN and its well on
+  OUT. It carries a standing 1.25 uA to the sink ``gc_pc_shift_sink`` (a
+  5/4 um NMOS mirror 1:1 whose diode ``gc_pc_feed_p`` feeds from IBR), so
+  OUT sits a VSG above XIN: 0.68 V at least where the rectifier's current
+  is a hundredfold below its least (``make sizing``), out of the OTA's
+  low-gain region, and at most 1.67 V at 6.2 uA of rectifier current
+  (sf, -40 C, 3.0 V), where a diode in its place would reach 2.26 V. The
+  OTA sources the standing current in both phases, because in compare the
+  sink still draws it through the shift, so its share of the input offset
+  is stored in track and cancelled in compare.
+- Track switch ``gc_pc_track`` (NMOS 2/0.5 um) from X to the mirror input
   on PHI, and the clamp ``gc_pc_clamp`` (NMOS 1.66/0.5 um) from the mirror
   input to VSS on PHI_B.
 - Precharge switch ``gc_precharge_switch`` (two 2/0.5 um NMOS and two 4/0.5
@@ -118,8 +133,19 @@ The sizes are the rows of ``blocks/gc_peak_compare/instances.toml``, which
   with their gate on VC. Through the closed buffer switch it holds OUT in
   compare below about VC plus a PMOS threshold, so the OTA does not rail and
   its boosters do not saturate (row V1).
-- Inverters ``gc_pc_inv`` (NMOS 1/0.5 um, PMOS 2/0.5 um) make PHI_B, SEL_B
-  and RST_B.
+- Preset (review row D3): two ``gc_offset_switch`` in series join the
+  buffer input, and through the buffer switch OUT, to the trip replica
+  ``gc_pc_replica`` (two of the buffer's 0.83/1 um input device as a diode,
+  fed 1.25 uA by ``gc_pc_feed_p``, half the buffer's current, so it sits
+  30 to 60 mV below the trip and CMP stays 0). The first switch closes on
+  PHI_B, the second opens on D, PHI delayed: a second ``gc_pc_buffer``
+  with PHI at its input charges DS, loaded by the MOS capacitor
+  ``gc_pc_delay_cap`` (two 5/4 um NMOS, about 116 fF), from its 2.5 uA
+  load after PHI falls, and two ``gc_pc_inv`` make D and DB from it. OUT is
+  not parked off its rail in late track, where the rectifier would still
+  draw from HOLD.
+- Inverters ``gc_pc_inv`` (NMOS 1/0.5 um, PMOS 2/0.5 um) make PHI_B, SEL_B,
+  RST_B, D and DB.
 
 ``gc_pc_buffer`` and ``gc_pc_inv`` are cells of the primitive ``Inverter``
 (``src/gallerycells/inverter.py``): an NMOS row and a PMOS row, each in its
@@ -159,11 +185,15 @@ Sizing checks
    * - compare-phase load on OUT against the overdrive allowance (R9, B3)
      - 0.0618 pF estimated, 0.071 mV of overdrive
      - 0.3 mV; the load may reach 0.262 pF
-   * - rectifier turn-off, a hundredfold below its least track current,
-       over the OTA's output floor (row B1)
-     - -0.282 V (turns off at 0.188 V against a floor of 0.470 V, sf, 125 C,
-       5.5 V), not met
+   * - rectifier turn-off, a hundredfold below its least track current:
+       OUT over the OTA's output floor (rows B1, D2)
+     - 0.220 V (OUT at 0.682 V with XIN at 0.229 V against a floor of
+       0.461 V, ff, 125 C, 5.5 V); -0.282 V before the level shift
      - at least 0.05 V
+   * - OUT at the largest rectifier current (31.1 uA into the mirror) below
+       VDD less 1 V, where the OTA's output capacitance rises (row D2)
+     - 0.330 V (OUT at 1.670 V against 2.00 V, sf, -40 C, 3.0 V)
+     - at least 0 V
 
 The switch resistances come from ``tables/switch_g5v0d10v5.csv``, the
 on-conductance of both devices at L = 0.5 um over the channel level at every
@@ -604,7 +634,7 @@ Process Design Kit (PDK)", section Device list, with the plan's 10 % on the
 gate). The smoke bench writes the raw file of its first case, and
 ``tests/test_peak_smoke.py`` runs the check on it at each point. It also
 compares the \|Vds\| of the rectifier's output cascode that the check reports
-with the deck's own ``meas`` of \|V(HOLD) - V(xdut.xrect.xout)\| (2.46 V at
+with the deck's own ``meas`` of \|V(HOLD) - V(xdut.xout)\| (2.46 V at
 fs, 125 C, 5.5 V; equal within 1 mV at tt).
 
 The first run of the check found the buffer's drain kicked to -0.65 V when

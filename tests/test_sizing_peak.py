@@ -1,5 +1,6 @@
 """Switch and buffer sizing of gc_peak_compare"""
 
+import math
 import shutil
 from pathlib import Path
 
@@ -54,12 +55,59 @@ def test_every_switch_check_is_met(peak):
         assert verdict.ok, verdict.line()
 
 
-def test_turn_off_is_open_and_in_pending(peak):
-    """B1 is not met by the sizing's estimate; it stays open in signoff/pending."""
-    from gallerycells.sizing.__main__ import pending_keys
-    opened = peak.open_checks()
-    print("\n".join(verdict.line() for verdict in opened.values()))
-    assert set(opened) <= pending_keys() or all(v.ok for v in opened.values())
+def test_no_check_of_the_switches_is_left_open(peak):
+    """B1's turn-off and D2's ceiling are met with the level shift; nothing stays open."""
+    assert peak.open_checks() == {}
+
+
+def test_out_level_by_hand(peak):
+    """OUT is XIN plus the shift's VSG, XIN the lower of the mirror input and VC less the cascode."""
+    condition, current = ("ss", 125, 3.0), 0.6e-6
+    design = peak.design
+    mirror = design.point("mirror_in", condition, current)["vgs"]
+    middle = min(mirror, design.point("cascode_bias", condition)["vgs"]
+                 - design.point("cascode_in", condition, current)["vgs"])
+    shift = design.point("shift", condition, current + d.SHIFT_CURRENT)["vgs"]
+    print(f"mirror input {mirror:.3f} V, XIN {middle:.3f} V, shift {shift:.3f} V")
+    assert peak.out_level(condition, current) == pytest.approx(max(middle + shift, mirror))
+    # the bench's operating point there (decks outside the project) put OUT at 1.31 V
+    assert 1.0 < peak.out_level(condition, current) < 1.6
+
+
+def test_turn_off_by_hand(peak):
+    """At a hundredth of the least current the VGS fall by ln(100) over gm/Id."""
+    verdict = peak.turn_off_check()
+    condition = ("ff", 125, 5.5)
+    design = peak.design
+    current = d.I_RECT_LEAST / d.K_RECT
+    mirror = design.point("mirror_in", condition, current)
+    cascode = design.point("cascode_in", condition, current)
+    middle = min(mirror["vgs"] - math.log(100) / mirror["gm_id"],
+                 design.point("cascode_bias", condition)["vgs"]
+                 - (cascode["vgs"] - math.log(100) / cascode["gm_id"]))
+    level = middle + design.point("shift", condition, d.SHIFT_CURRENT)["vgs"]
+    floor = design.refn(condition) + design.point("cascode_n", condition)["vdsat"]
+    print(verdict.line())
+    assert "ff', 125, 5.5" in verdict.about
+    assert verdict.figure == pytest.approx(level - floor)
+
+
+@pytest.mark.parametrize("check", ["turn_off_check", "out_ceiling_check"])
+def test_shift_checks_pick_the_least_in_both_orders(peak, check):
+    forward = getattr(peak, check)()
+    design = d.Design(peak.design.tables)
+    design.conditions = list(reversed(design.conditions))
+    backward = getattr(PeakCompare(design, peak.switches), check)()
+    assert (forward.figure, forward.about) == (backward.figure, backward.about)
+
+
+@pytest.mark.parametrize("step, ok", [(-1e-6, True), (1e-6, False)])
+def test_out_ceiling_just_past_the_headroom(peak, monkeypatch, step, ok):
+    import gallerycells.sizing.peak as p
+    verdict = peak.out_ceiling_check()
+    room = p.OUT_HEADROOM + verdict.figure
+    monkeypatch.setattr(p, "OUT_HEADROOM", room + step)
+    assert peak.out_ceiling_check().ok is ok
 
 
 class Conductances:

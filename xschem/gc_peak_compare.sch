@@ -8,6 +8,8 @@ T {gc_peak_compare: offset-cancelling negative-peak detector and comparator arou
 T {track (PHI = 1): S_in gives OTA N the input, the rectifier pulls HOLD down to the trough less the offset} -300 -240 0 0 0.3 0.3 {}
 T {compare (PHI = 0): S_ref gives OTA N VTH1 (SEL = 0) or VTH2 (SEL = 1); the track switch opens, the clamp holds the mirror off, the buffer reads OUT} -300 -210 0 0 0.3 0.3 {}
 T {precharge (RST = 1): HOLD to VPRE. HOLD and OTAP are joined outside the cell} -300 -180 0 0 0.3 0.3 {}
+T {level shift: OUT drives the track switch through a common-gate PMOS, gate on the mirror input's middle node XIN, carrying 1.25 uA to a sink, so OUT sits a VSG above XIN} -300 -150 0 0 0.3 0.3 {}
+T {preset: for a delay after PHI falls, OUT and the buffer input are joined to a replica just below the buffer's trip} -300 -120 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 30 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 60 0 0 {name=p3 lab=IBIAS}
@@ -79,7 +81,7 @@ C {lab_pin.sym} 720 260 0 0 {name=l46 sig_type=std_logic lab=OTAP}
 C {lab_pin.sym} 720 340 0 0 {name=l47 sig_type=std_logic lab=N}
 C {lab_pin.sym} 900 300 0 1 {name=l48 sig_type=std_logic lab=OUT}
 C {gc_pc_track.sym} 1200 0 0 0 {name=xtrack}
-C {lab_pin.sym} 1280 -20 0 1 {name=l49 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1280 -20 0 1 {name=l49 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1280 0 0 1 {name=l50 sig_type=std_logic lab=RIN}
 C {lab_pin.sym} 1120 -20 0 0 {name=l51 sig_type=std_logic lab=PHI}
 C {lab_pin.sym} 1120 0 0 0 {name=l52 sig_type=std_logic lab=PHI_B}
@@ -90,12 +92,6 @@ C {lab_pin.sym} 1280 200 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 180 0 0 {name=l56 sig_type=std_logic lab=PHI_B}
 C {lab_pin.sym} 1120 200 0 0 {name=l57 sig_type=std_logic lab=PHI}
 C {lab_pin.sym} 1280 220 0 1 {name=l58 sig_type=std_logic lab=VSS}
-C {gc_rect_mirror.sym} 1600 0 0 0 {name=xrect}
-C {lab_pin.sym} 1520 -20 0 0 {name=l59 sig_type=std_logic lab=RIN}
-C {lab_pin.sym} 1680 -20 0 1 {name=l60 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 1520 0 0 0 {name=l61 sig_type=std_logic lab=VC}
-C {lab_pin.sym} 1680 0 0 1 {name=l62 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1680 20 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {gc_rect_bias.sym} 1600 200 0 0 {name=xvc}
 C {lab_pin.sym} 1680 180 0 1 {name=l64 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 1680 200 0 1 {name=l65 sig_type=std_logic lab=VSS}
@@ -149,3 +145,72 @@ C {lab_pin.sym} 2080 630 0 1 {name=l104 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2080 650 0 1 {name=l105 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2080 670 0 1 {name=l106 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2080 690 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {gc_pc_shift_sink.sym} 3200 300 0 0 {name=xsink}
+C {lab_pin.sym} 3120 280 0 0 {name=l111 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 3280 280 0 1 {name=l112 sig_type=std_logic lab=X}
+C {lab_pin.sym} 3280 300 0 1 {name=l113 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3280 320 0 1 {name=l114 sig_type=std_logic lab=VSS}
+C {gc_pc_feed_p.sym} 3200 600 0 0 {name=xfeed}
+C {lab_pin.sym} 3280 570 0 1 {name=l115 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 3280 590 0 1 {name=l116 sig_type=std_logic lab=VREP}
+C {lab_pin.sym} 3120 570 0 0 {name=l117 sig_type=std_logic lab=IBR}
+C {lab_pin.sym} 3280 610 0 1 {name=l118 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3280 630 0 1 {name=l119 sig_type=std_logic lab=VDD}
+C {gc_pc_replica.sym} 3200 900 0 0 {name=xrep}
+C {lab_pin.sym} 3280 880 0 1 {name=l120 sig_type=std_logic lab=VREP}
+C {lab_pin.sym} 3280 900 0 1 {name=l121 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3280 920 0 1 {name=l122 sig_type=std_logic lab=VSS}
+C {gc_pc_buffer.sym} 3600 0 0 0 {name=xdly1}
+C {lab_pin.sym} 3520 -40 0 0 {name=l123 sig_type=std_logic lab=PHI}
+C {lab_pin.sym} 3520 -20 0 0 {name=l124 sig_type=std_logic lab=IBR}
+C {lab_pin.sym} 3680 -40 0 1 {name=l125 sig_type=std_logic lab=DS}
+C {lab_pin.sym} 3680 -20 0 1 {name=l126 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3680 0 0 1 {name=l127 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3680 20 0 1 {name=l128 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3680 40 0 1 {name=l129 sig_type=std_logic lab=VSS}
+C {gc_pc_inv.sym} 3600 300 0 0 {name=xdly2}
+C {lab_pin.sym} 3520 260 0 0 {name=l130 sig_type=std_logic lab=DS}
+C {lab_pin.sym} 3680 260 0 1 {name=l131 sig_type=std_logic lab=D}
+C {lab_pin.sym} 3680 280 0 1 {name=l132 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3680 300 0 1 {name=l133 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3680 320 0 1 {name=l134 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3680 340 0 1 {name=l135 sig_type=std_logic lab=VSS}
+C {gc_pc_inv.sym} 3600 600 0 0 {name=xdly3}
+C {lab_pin.sym} 3520 560 0 0 {name=l136 sig_type=std_logic lab=D}
+C {lab_pin.sym} 3680 560 0 1 {name=l137 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 3680 580 0 1 {name=l138 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3680 600 0 1 {name=l139 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3680 620 0 1 {name=l140 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3680 640 0 1 {name=l141 sig_type=std_logic lab=VSS}
+C {gc_offset_switch.sym} 3600 900 0 0 {name=xpre_a}
+C {lab_pin.sym} 3680 870 0 1 {name=l142 sig_type=std_logic lab=BIN}
+C {lab_pin.sym} 3680 890 0 1 {name=l143 sig_type=std_logic lab=PM}
+C {lab_pin.sym} 3520 870 0 0 {name=l144 sig_type=std_logic lab=PHI_B}
+C {lab_pin.sym} 3520 890 0 0 {name=l145 sig_type=std_logic lab=PHI}
+C {lab_pin.sym} 3680 910 0 1 {name=l146 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3680 930 0 1 {name=l147 sig_type=std_logic lab=VSS}
+C {gc_offset_switch.sym} 3600 1200 0 0 {name=xpre_b}
+C {lab_pin.sym} 3680 1170 0 1 {name=l148 sig_type=std_logic lab=PM}
+C {lab_pin.sym} 3680 1190 0 1 {name=l149 sig_type=std_logic lab=VREP}
+C {lab_pin.sym} 3520 1170 0 0 {name=l150 sig_type=std_logic lab=D}
+C {lab_pin.sym} 3520 1190 0 0 {name=l151 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 3680 1210 0 1 {name=l152 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3680 1230 0 1 {name=l153 sig_type=std_logic lab=VSS}
+C {gc_pc_delay_cap.sym} 4000 0 0 0 {name=xdcap}
+C {lab_pin.sym} 4080 -20 0 1 {name=l154 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3920 -20 0 0 {name=l155 sig_type=std_logic lab=DS}
+C {lab_pin.sym} 4080 0 0 1 {name=l156 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4080 20 0 1 {name=l157 sig_type=std_logic lab=VSS}
+C {gc_rect_mirror.sym} 4400 0 0 0 {name=xrect}
+C {lab_pin.sym} 4320 -40 0 0 {name=l158 sig_type=std_logic lab=RIN}
+C {lab_pin.sym} 4480 -40 0 1 {name=l159 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 4480 -20 0 1 {name=l160 sig_type=std_logic lab=XIN}
+C {lab_pin.sym} 4480 0 0 1 {name=l161 sig_type=std_logic lab=XOUT}
+C {lab_pin.sym} 4320 -20 0 0 {name=l162 sig_type=std_logic lab=VC}
+C {lab_pin.sym} 4480 20 0 1 {name=l163 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4480 40 0 1 {name=l164 sig_type=std_logic lab=VSS}
+C {gc_pc_shift.sym} 4400 400 0 0 {name=xshift}
+C {lab_pin.sym} 4480 380 0 1 {name=l165 sig_type=std_logic lab=X}
+C {lab_pin.sym} 4320 380 0 0 {name=l166 sig_type=std_logic lab=XIN}
+C {lab_pin.sym} 4480 400 0 1 {name=l167 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 4480 420 0 1 {name=l168 sig_type=std_logic lab=OUT}

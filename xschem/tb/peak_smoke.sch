@@ -116,7 +116,7 @@ foreach shift -0.005 0.005
     if $index = 1
       if $offset = 0
         * one figure for the device-voltage check: |Vds| of the rectifier's output cascode
-        let vds_cascode = abs(v(HOLD) - v(xdut.xrect.xout))
+        let vds_cascode = abs(v(HOLD) - v(xdut.xout))
         meas tran vds_cascode_out max vds_cascode
         echo \\"vds_cascode_out_v = $&vds_cascode_out\\"
         write peak_smoke.raw

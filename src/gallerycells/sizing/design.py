@@ -188,13 +188,18 @@ RECTIFIER = (
 # The switches, the output buffer and the bias of gc_peak_compare
 BUFFER_CURRENT = 2.5e-6
 BIAS_REFERENCE = 5e-6
+# The standing current of the level shift and the trip replica's feed, one finger of the IBR
+# reference each
+SHIFT_CURRENT = 1.25e-6
+REPLICA_CURRENT = 1.25e-6
 PEAK = (
     Group("offset_n", "nfet", 0.5, 2.0, 1, 0.0,
-          "offset and select switches (S_in, S_ref, VTH1, VTH2) and the buffer switch (OUT to "
-          "the buffer input in compare), NMOS side", "Switch", part="offset_switch", count=5),
+          "offset and select switches (S_in, S_ref, VTH1, VTH2), the buffer switch (OUT to "
+          "the buffer input in compare) and the two preset switches in series, NMOS side",
+          "Switch", part="offset_switch", count=7),
     Group("offset_p", "pfet", 0.5, 4.0, 1, 0.0,
-          "offset, select and buffer switches, PMOS side", "Switch", part="offset_switch",
-          count=5),
+          "offset, select, buffer and preset switches, PMOS side", "Switch",
+          part="offset_switch", count=7),
     Group("precharge_n", "nfet", 0.5, 2.0, 2, 0.0, "precharge switch, NMOS side", "Switch",
           part="precharge"),
     Group("precharge_p", "pfet", 0.5, 4.0, 2, 0.0, "precharge switch, PMOS side", "Switch",
@@ -203,9 +208,11 @@ PEAK = (
           "Switch", part="track"),
     Group("buffer_in", "nfet", 1.0, 0.83, 1, BUFFER_CURRENT,
           "output buffer input: trips where it sinks the load current; small, so that the "
-          "reset of its gate kicks its drain little", "Inverter", part="buffer"),
+          "reset of its gate kicks its drain little; the same cell is the preset delay's "
+          "first stage", "Inverter", part="buffer", count=2),
     Group("buffer_load", "pfet", 4.0, 2.5, 2, BUFFER_CURRENT,
-          "output buffer load, a branch of the IBR reference", "Inverter", part="buffer"),
+          "output buffer load, a branch of the IBR reference; in the delay's first stage it "
+          "charges the delay node", "Inverter", part="buffer", count=2),
     Group("reset", "nfet", 4.0, 1.66, 1, 0.0,
           "reset of the buffer input to VSS in track, long, so that the buffer's gate falls "
           "slowly", "Switch", part="reset"),
@@ -213,13 +220,32 @@ PEAK = (
           "clamp of the buffer input, and through the buffer switch of OUT, in compare: it "
           "conducts above VC plus a PMOS threshold, so the OTA never rails", part="bin_clamp"),
     Group("logic_n", "nfet", 0.5, 1.0, 1, 0.0,
-          "inverters for PHI_B, SEL_B, RST_B and CMP, NMOS", "Inverter", part="inverter",
-          count=4),
+          "inverters for PHI_B, SEL_B, RST_B, CMP and the preset delay's D and DB, NMOS",
+          "Inverter", part="inverter", count=6),
     Group("logic_p", "pfet", 0.5, 2.0, 1, 0.0, "inverters, PMOS", "Inverter", part="inverter",
-          count=4),
+          count=6),
     Group("bias_ref", "pfet", 4.0, 2.5, 4, BIAS_REFERENCE, "IBR diode", part="bias_p"),
     Group("feed_vc", "pfet", 4.0, 2.5, 4, RECTIFIER_BIAS_CURRENT,
           "feed of the cascode-bias diode", part="bias_p"),
+    Group("shift", "pfet", 0.5, 10.0, 10, SHIFT_CURRENT,
+          "level shift from OUT to the track switch: a common-gate PMOS with its gate on the "
+          "mirror input's middle node XIN and its well on OUT, so that OUT sits a VSG above "
+          "XIN; the OTA sources its standing current in both phases", part="shift"),
+    Group("shift_ref", "nfet", 4.0, 5.0, 1, SHIFT_CURRENT,
+          "diode of the shift's sink, fed from the IBR reference", part="shift_sink"),
+    Group("shift_sink", "nfet", 4.0, 5.0, 1, SHIFT_CURRENT,
+          "sink of the shift's standing current below the shift, wide so that it stays "
+          "saturated down to 0.15 V", part="shift_sink"),
+    Group("feed_shift", "pfet", 4.0, 2.5, 1, SHIFT_CURRENT,
+          "feed of the shift's sink diode, a branch of the IBR reference", part="feed_p"),
+    Group("feed_replica", "pfet", 4.0, 2.5, 1, REPLICA_CURRENT,
+          "feed of the trip replica, a branch of the IBR reference", part="feed_p"),
+    Group("replica", "nfet", 1.0, 0.83, 2, REPLICA_CURRENT,
+          "trip replica: two of the buffer's input device as a diode at half its current, so "
+          "that the preset puts OUT a little below the buffer's trip", part="replica"),
+    Group("delay_cap", "nfet", 4.0, 5.0, 2, 0.0,
+          "MOS capacitor on the preset delay's node DS, which the first stage's load current "
+          "charges after PHI falls", part="delay_cap"),
 )
 
 

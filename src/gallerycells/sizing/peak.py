@@ -4,7 +4,8 @@ import dataclasses
 import math
 
 from gallerycells.sizing import budgets
-from gallerycells.sizing.design import C_HOLD, F0, I_RECT_LEAST, K_RECT, TABLES, tagged
+from gallerycells.sizing.design import (C_HOLD, F0, I_RECT_LEAST, K_RECT, SHIFT_CURRENT, TABLES,
+                                        tagged)
 from gallerycells.sizing.tables import SwitchTable
 
 # Precharge pulse that the sequencer gives RST, and the reservoir on VPRE (row C2)
@@ -16,6 +17,10 @@ COMPARE_TIME = 1 / (2 * F0)
 
 # Error left at OTA N by the latch instant, of a step as large as VDD
 LATCH_ERROR_MV = 1e-3
+
+# Room that OUT keeps below VDD at the largest rectifier current: at ss, 125 C, 3.0 V the
+# OTA's output capacitance doubles above 2 V, where its PMOS cascodes lose their boosters' gain
+OUT_HEADROOM = 1.0
 
 
 def switch_widths(design, part):
@@ -132,21 +137,74 @@ class PeakCompare:
         _, condition, verdict = max(found, key=lambda item: item[0])
         return tagged("B3", verdict, f", at {condition}")
 
+    def middle_level(self, condition, input_current):
+        """XIN, the mirror input's middle node.
+
+        It is VC less the input cascode's VGS while the cascode is saturated,
+        and no higher than the mirror input, where the cascode is in triode.
+        """
+        gate = self.design.point("cascode_bias", condition)["vgs"]
+        return min(self.design.point("mirror_in", condition, input_current)["vgs"],
+                   gate - self.design.point("cascode_in", condition, input_current)["vgs"])
+
+    def out_level(self, condition, input_current):
+        """OUT with input_current into the mirror.
+
+        The shift is a common-gate PMOS from OUT with its gate on XIN, carrying
+        its standing current and the mirror's: OUT sits its VSG above XIN, or,
+        once the shift leaves saturation at large currents, just above the
+        mirror input.
+        """
+        shift = self.design.point("shift", condition, input_current + SHIFT_CURRENT)["vgs"]
+        common_gate = self.middle_level(condition, input_current) + shift
+        return max(common_gate, self.design.point("mirror_in", condition, input_current)["vgs"])
+
     def turn_off_check(self):
-        """B1: where the rectifier current is a hundredfold below its least track current."""
+        """B1: OUT where the rectifier current is a hundredfold below its least track current.
+
+        There the mirror's and the input cascode's VGS are lower by ln(100)
+        over their gm/Id (weak inversion), XIN is the lower of the mirror input
+        and VC less the cascode's VGS, and the shift carries its standing
+        current alone: OUT = XIN + the shift's VSG at that current.
+        """
         found = []
         for condition in self.design.conditions:
-            point = self.design.point("mirror_in", condition, I_RECT_LEAST / K_RECT)
+            current = I_RECT_LEAST / K_RECT
+            cascode = self.design.point("cascode_in", condition, current)
+            mirror = self.design.point("mirror_in", condition, current)
+            gate = self.design.point("cascode_bias", condition)["vgs"]
+            middle = min(budgets.turn_off_level(mirror["vgs"], mirror["gm_id"]),
+                         gate - budgets.turn_off_level(cascode["vgs"], cascode["gm_id"]))
+            level = middle + self.design.point("shift", condition, SHIFT_CURRENT)["vgs"]
             floor = self.design.refn(condition) + self.design.point("cascode_n", condition)["vdsat"]
-            verdict = budgets.turn_off_check(point["vgs"], point["gm_id"], floor)
+            figure = level - floor
+            verdict = budgets.Verdict(
+                "rectifier turn-off over floor", figure, budgets.TURN_OFF_MARGIN, "V",
+                figure >= budgets.TURN_OFF_MARGIN,
+                f"OUT at {level:.3f} V with XIN at {middle:.3f} V, floor {floor:.3f} V")
             found.append((verdict.figure, condition, verdict))
         _, condition, verdict = min(found, key=lambda item: item[0])
         return tagged("B1", verdict, f", at {condition}")
 
+    def out_ceiling_check(self):
+        """OUT at the largest rectifier current stays OUT_HEADROOM below VDD."""
+        found = []
+        largest = self.design.largest_rectifier_current() / K_RECT
+        for condition in self.design.conditions:
+            vdd = condition[2]
+            level = self.out_level(condition, largest)
+            figure = vdd - OUT_HEADROOM - level
+            found.append((figure, condition, budgets.Verdict(
+                "OUT below its ceiling", figure, 0.0, "V", figure >= 0,
+                f"OUT at {level:.3f} V with {largest * 1e6:.1f} uA into the mirror, ceiling "
+                f"{vdd - OUT_HEADROOM:.2f} V")))
+        _, condition, verdict = min(found, key=lambda item: item[0])
+        return dataclasses.replace(verdict, about=f"{verdict.about}, at {condition}")
+
     def checks(self):
         return [self.track_switch_check(), self.reference_check(), self.precharge_check(),
-                self.trip_check()]
+                self.trip_check(), self.turn_off_check(), self.out_ceiling_check()]
 
     def open_checks(self):
         """Checks that are not met yet and stand in signoff/pending, by pending key."""
-        return {"gallerycells:review:B1": self.turn_off_check()}
+        return {}

@@ -600,6 +600,14 @@ at each threshold. While the cell has no layout it runs on the schematic:
 signoff sim signoff/gc_qmeter.toml peak_offset --schematic    # the short form: 7 points and 10 samples
 ```
 
+At the start of compare OUT is preset for a short delay to a replica just
+below the buffer's trip, so that the reference at which CMP flips lies at
+the OTA's DC offset. `tests/test_peak_compare_error.py` holds that: it runs
+`tests/cases/peak_compare_error.spice` (HOLD held by a source, OUT railed low
+in late track), finds the DC offset by a DC sweep and the reference at the
+latch by bisecting it over transients, and fails when they differ by
+0.2 mV or more.
+
 `doc/gc_peak_compare.rst` gives the ports, phases and sizes, the smoke, loop
 and offset results and what stays open.
 
