@@ -674,10 +674,13 @@ run exists and passes.
      - ``make sizing``: the rectifier turns off at OUT = 0.68 V, 0.22 V over
        the OTA's floor (ff, 125 C, 5.5 V), and OUT stays at 1.67 V or less
        at the largest rectifier current (31.1 uA into the mirror, sf, -40 C,
-       3.0 V), against 2.26 V with a diode. The release form of
-       ``peak_offset`` and ``peak_loop`` on the schematic
-       (``doc/gc_peak_compare.rst``). The split of the residual into its
-       four parts was not run here.
+       3.0 V), against 2.26 V with a diode. ``signoff sim
+       signoff/gc_qmeter_release.toml`` on the schematic, commit 214bbbf:
+       ``peak_loop_pm`` met at all 45 points (56.8 degrees at least);
+       three offset rows met (VTH2 1.850 mV, systematic +1.663 and
+       -1.537 mV), the VTH1 mismatch row missed at sf_3v0_cold with
+       2.185 mV after three recorded attempts (``doc/gc_peak_compare.rst``).
+       The split of the residual into its four parts was not run here.
    * - D3
      - OUT starts compare from its rail, stays at 0.26 to 0.35 V and reaches
        the buffer's trip only in the last 0.5 us of 2.5 us, costing -0.4 to
@@ -693,9 +696,9 @@ run exists and passes.
      - ``tests/test_peak_compare_error.py`` with
        ``tests/cases/peak_compare_error.spice`` (HOLD held by a source, OUT
        railed low in late track): the reference at the latch lies
-       0.012 mV from the DC offset at tt, 27 C, 5 V (VTH2). The same deck at
-       five points and both thresholds: 0.004 to 0.051 mV (table in
-       ``doc/gc_peak_compare.rst``).
+       0.059 mV from the DC offset at tt, 27 C, 5 V (VTH2) on commit
+       214bbbf. The same deck at five points and both thresholds: 0.027 to
+       0.168 mV (table in ``doc/gc_peak_compare.rst``).
    * - D4
      - With 50 fF of wiring on the mirror node the loop margin at sf, 125 C,
        5.5 V falls from 51.0 to 45.9 degrees.

@@ -232,7 +232,8 @@ DC path at HOLD, which it lost with a time step too small at ss, 125 C,
 ``tests/test_peak_smoke.py`` runs it at three points at once, one ngspice
 run each. Each transient limits its step to 10 ns (``tran 10n 6u``), which
 took the test from 339 s to 100 s on two cores; against steps of 2 ns the
-fall of HOLD moved by 0.1 mV at most. On commit 2c7b346 with that change:
+fall of HOLD moved by 0.1 mV at most. On commit 214bbbf, with the level
+shift and the preset:
 
 .. list-table::
    :header-rows: 1
@@ -244,20 +245,23 @@ fall of HOLD moved by 0.1 mV at most. On commit 2c7b346 with that change:
    * - tt, 27 C, 5.0 V
      - 1, 0
      - 1, 0
-     - 1.66 to 1.83 mV
+     - 1.61 to 1.77 mV (1.66 to 1.83 mV on commit 2c7b346)
    * - ss, 125 C, 3.0 V
      - 1, 0
      - 1, 0
-     - 1.89 to 3.39 mV
+     - 1.98 to 3.43 mV (1.89 to 3.39 mV)
    * - fs, 125 C, 5.5 V
      - 1, 0
      - 1, 0
-     - 2.28 to 2.48 mV
+     - 2.33 to 2.52 mV (2.28 to 2.48 mV)
 
 CMP reads every case correctly. HOLD falls more than the 0.5 mV that the
 issue sets, at every point, and the test of that bound is a listed miss
 (``xfail``, strict, so that it fails once it passes) under the pending row
-``gallerycells:review:B1``.
+``gallerycells:review:B1``. The level shift hardly changed the fall, which is
+mostly the first-order lag of the loop (see the section on row B1); what it
+changed is where the stored level ends and how compare reads it, which the
+offset rows below show.
 
 The loop bench
 --------------
@@ -288,11 +292,10 @@ pole) and its cost at the crossover, atan(f_c/f_node). ``pm_deg`` is the
 lowest margin of the four cases and ``loop_ugf_mhz`` the crossover of that
 case.
 
-``signoff sim signoff/gc_qmeter.toml peak_loop --schematic`` at all 45
-points, on commit 2e62b22, meets the row at
-every point, and the release form of the sign-off on commit 511eb60 gave the
-same least margin at each corner within 0.01 degrees. The lowest margin of
-each corner:
+``signoff sim signoff/gc_qmeter_release.toml peak_loop --schematic`` on
+commit 214bbbf (the level shift and the preset), at all 45 points, meets the
+row at every point; the lowest margin is 56.8 degrees, against 50.96 degrees
+before the level shift (commit 511eb60). The lowest margin of each corner:
 
 .. list-table::
    :header-rows: 1
@@ -304,49 +307,50 @@ each corner:
      - crossover
      - mirror-node pole, its cost
    * - tt
-     - 57.7 degrees
-     - 125 C, 5.5 V
+     - 59.6 degrees
+     - 125 C, 3.0 V
      - VTH2 trough, 0.12 uA
-     - 5.52 MHz
-     - 11.6 MHz, 25.4 degrees
+     - 5.21 MHz
+     - 12.5 MHz, 22.7 degrees
    * - ss_3v0_hot
-     - 63.5 degrees
-     - 125 C, 5.5 V
+     - 61.1 degrees
+     - 125 C, 3.0 V
      - VTH2 trough, 0.12 uA
-     - 4.98 MHz
-     - 13.7 MHz, 20.0 degrees
+     - 4.55 MHz
+     - 11.1 MHz, 22.2 degrees
    * - ff_5v5_cold
-     - 51.05 degrees
-     - 125 C, 5.5 V
+     - 56.8 degrees
+     - 125 C, 3.0 V
      - VTH2 trough, 0.12 uA
-     - 6.04 MHz
-     - 9.7 MHz, 31.9 degrees
+     - 5.96 MHz
+     - 13.1 MHz, 24.5 degrees
    * - sf_3v0_cold
-     - 50.96 degrees
-     - 125 C, 5.5 V
+     - 60.0 degrees
+     - 125 C, 3.0 V
      - VTH2 trough, 0.12 uA
-     - 5.08 MHz
-     - 7.5 MHz, 34.1 degrees
+     - 5.23 MHz
+     - 12.6 MHz, 22.5 degrees
    * - fs_5v5_hot
-     - 62.1 degrees
-     - 125 C, 5.5 V
+     - 63.7 degrees
+     - 125 C, 3.0 V
      - VTH2 trough, 0.12 uA
-     - 5.76 MHz
-     - 15.8 MHz, 20.1 degrees
+     - 5.44 MHz
+     - 18.6 MHz, 16.3 degrees
 
-At every point the least margin is at 0.12 uA and the VTH2 trough; the VTH1
-trough at the same point has 2.7 to 8.0 degrees more. At 6 uA the margin is
-85.9 degrees or more everywhere. At the VTH1 trough with 6 uA, HOLD sits at
-0.05 VDD, where the rectifier's output pair leaves saturation, so the loop
-gain at 1 kHz is only 10.9 dB (ss, 125 C, 3.0 V) to 32.7 dB (fs, -40 C,
-5.5 V); in a ring-down the rectifier carries 6 uA only near VCM, not at a
-trough, so this case is a bound that the bench keeps because the plan asks
-for it.
+At every corner the least margin is at 0.12 uA and the VTH2 trough, now at
+125 C and 3.0 V. At 6 uA the margin is 86.5 degrees or more everywhere. At
+the VTH1 trough with 6 uA, HOLD sits at 0.05 VDD, where the rectifier's
+output pair leaves saturation, so the loop gain at 1 kHz is only 11.2 dB
+(ss, 125 C, 3.0 V) to 32.9 dB; in a ring-down the rectifier carries 6 uA
+only near VCM, not at a trough, so this case is a bound that the bench keeps
+because the plan asks for it.
 
-The margin at 125 C and 5.5 V at the two slow-NMOS corners is 1 degree over
-the row, on the schematic. The wiring of the layout adds capacitance to the
-mirror node, so the extracted cell will have less; the cell is mended there,
-by a smaller mirror ratio or less load on the node, and never the row.
+The wiring of the layout adds capacitance to the mirror node, so the
+extracted cell will have less margin. With 50 fF added on the mirror node
+the margin falls to 49.0 degrees at ff, 125 C, 5.5 V (a deck outside the
+project, not committed), under the 55 degrees that review row D4 sets as a
+target before the layout; the attempts are in the section on the level
+shift below. The cell is mended at the layout, never the row.
 
 Second look and the mirror pole (review case C1)
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -516,11 +520,11 @@ residual grows at the hot and high supply points in the runs below.
 The offset rows on the schematic
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The release form of the sign-off (``signoff run
-signoff/gc_qmeter_release.toml``) on commit 511eb60, on eight cores, ran all
-245 runs of ``peak_offset`` on the schematic (40 mismatch samples at each of
-the five corners, and the 45 points without mismatch). Every search found
-its trip, in 6 to 10 cycles a run (8.0 on average).
+``signoff sim signoff/gc_qmeter_release.toml peak_offset --schematic`` on
+commit 214bbbf (the level shift and the preset), on eight cores, ran all 245
+runs of ``peak_offset`` (40 mismatch samples at each of the five corners, and
+the 45 points without mismatch). Every search found its trip, in 4 to 17
+cycles a run (9.4 on average, against 8.0 before the level shift).
 
 .. list-table:: Mismatch rows, 40 samples each (limit: \|mean\| + 3 sigma within 2 mV)
    :header-rows: 1
@@ -531,52 +535,69 @@ its trip, in 6 to 10 cycles a run (8.0 on average).
      - VTH2 mean, sigma
      - VTH2 \|mean\| + 3 sigma
    * - tt
-     - -0.934, 0.279 mV
-     - 1.772 mV
-     - -1.778, 0.076 mV
-     - 2.005 mV, missed
+     - 0.130, 0.313 mV
+     - 1.068 mV
+     - -0.893, 0.080 mV
+     - 1.135 mV
    * - ss_3v0_hot
-     - -0.477, 0.308 mV
-     - 1.399 mV
-     - -1.725, 0.084 mV
-     - 1.976 mV
+     - -0.146, 0.339 mV
+     - 1.162 mV
+     - -1.155, 0.056 mV
+     - 1.322 mV
    * - ff_5v5_cold
-     - -1.272, 0.219 mV
-     - 1.929 mV
-     - -1.807, 0.074 mV
-     - 2.030 mV, missed
+     - 0.562, 0.403 mV
+     - 1.771 mV
+     - 0.007, 0.247 mV
+     - 0.747 mV
    * - sf_3v0_cold
-     - -0.718, 0.215 mV
-     - 1.362 mV
-     - -1.221, 0.052 mV
-     - 1.378 mV
+     - 0.800, 0.462 mV
+     - 2.185 mV, missed
+     - 0.907, 0.314 mV
+     - 1.850 mV
    * - fs_5v5_hot
-     - -1.071, 0.311 mV
-     - 2.003 mV, missed
-     - -2.243, 0.083 mV
-     - 2.493 mV, missed
-
-The sigma is the sample's (40 - 1 in the denominator); signoff's figure
-equals \|mean\| + 3 sigma computed so from the 40 residuals of each run's log.
-The earlier search (commit 67b591b) gave the same table within 9 uV of
-mean and 16 uV of \|mean\| + 3 sigma.
+     - -0.060, 0.355 mV
+     - 1.124 mV
+     - -1.263, 0.083 mV
+     - 1.512 mV
 
 Without mismatch, over the 45 points, the VTH1 residual lies between
--1.926 mV (ff, 125 C, 5.5 V) and -0.446 mV, so
-``offset_residual_systematic_v1`` is met; the VTH2 residual lies between
--3.338 mV (sf, 125 C, 5.5 V) and -1.166 mV and misses the row at 13 points,
-all of them at 125 C or at 5.5 V (-3.05 mV at ff, 125 C, 5.5 V; -2.55 mV at
-tt, 125 C, 5.5 V).
+-0.763 mV and +1.663 mV (sf, -40 C, 5.0 V) and the VTH2 residual between
+-1.537 mV (ff, 125 C, 5.5 V) and +1.088 mV, so both systematic rows are met;
+the design target of 1.6 mV that review row D2 sets is missed at three points
+at VTH1 (sf at -40 C and 5.0 or 5.5 V, and 27 C at 5.5 V, up to 1.663 mV).
+Before the level shift (commit 511eb60) the VTH2 residual reached -3.338 mV
+and missed the row at 13 points, and three of the ten mismatch figures
+missed.
 
-Mismatch adds little: sigma is 0.05 to 0.08 mV at VTH2 and 0.2 to 0.3 mV
-at VTH1, so the cancellation works and the rows miss on the systematic
-part, which is negative everywhere. The stored level lies below the true
-trough by about the fall of HOLD after the trough (row B1), which grows
-with temperature and supply. The short form of CI runs the bench at seven
-points and 10 samples at fs, 125 C, 5.5 V, where it finds 2.288 mV (VTH1)
-and 2.545 mV (VTH2) from its 10 samples, and -3.338 mV at sf, 125 C, 5.5 V
-without mismatch (commit 511eb60). The rows stay in ``signoff/pending``
-with these figures; mending B1 is what moves them.
+One mismatch row misses: VTH1 at sf_3v0_cold (sf, -40 C, 3.0 V), 2.185 mV.
+There the residual is positive and spreads more than elsewhere (sigma
+0.46 mV). At -40 C the level shift's VSG is about 1 V, and in compare its
+gate XIN falls to VSS with the clamped mirror while OUT sits near the
+buffer's trip, about 1 V: the shift then passes less than the sink's
+1.25 uA, the sink leaves saturation, and the OTA's load in compare is no
+longer the one it stored in track; the PMOS's threshold mismatch sets how
+much less. Three attempts, each on copies of this run's decks (outside the
+project, not committed):
+
+1. The PMOS diode shift that came before (gate on its drain, well on OUT):
+   the four offset rows met in the release form (VTH1 at sf_3v0_cold
+   1.393 mV), but ``peak_loop_pm`` missed at four points at 3.0 V
+   (47.5 degrees at ff, -40 C, 3.0 V), because OUT sat at 1.72 V there at
+   0.12 uA and the OTA lost its output headroom. Not taken: the loop is the
+   binding row that the layout will eat into.
+2. The sink switched to OUT in compare (two ``gc_pc_track`` switches, so the
+   same device draws 1.25 uA from X in track and from OUT in compare): six
+   samples at sf_3v0_cold at -0.33 to -0.90 mV at VTH1, but every point
+   moved 0.7 to 1 mV negative, and VTH2 reached -2.22 mV at ff, 125 C,
+   5.5 V. Not taken.
+3. A shift of 300 um (three times as wide, so that it passes the sink's
+   current in compare at -40 C): six samples at -0.42 to +0.71 mV at VTH1,
+   but the loop fell to 28.2 degrees at ff, -40 C, 3.0 V (VTH2, 0.12 uA).
+   Not taken.
+
+The row stays listed in ``signoff/pending`` with 2.185 mV as its best figure
+in the release form; CI's short form (10 samples at fs, 125 C, 5.5 V) meets
+it at 1.153 mV.
 
 Why HOLD falls after the trough (row B1)
 ----------------------------------------
@@ -622,6 +643,86 @@ at 0.3 V, so the floor of 0.47 V is conservative by about 0.08 V, which does
 not close the gap. What stays open is listed in ``signoff/pending``; the
 offset rows above show what the fall costs.
 
+The level shift and the preset (review rows D2 to D4)
+------------------------------------------------------
+
+A study at review split the residual before the level shift into a
+first-order lag (+0.1 to +2.0 mV), the slow turn-off near the trough (-0.6 to
+-2.5 mV, worst at sf, 125 C, 5.5 V, where OUT fell to 0.27 V at 4 nA and the
+OTA's gain collapsed), coupling and the phase step (-0.6 to +0.3 mV), and a
+compare error (-0.4 to -1.0 mV at every point: OUT started compare from the
+rail). The cell now has two changes.
+
+The level shift (row D2). OUT drives the track switch through a common-gate
+PMOS whose gate sits on the mirror input's middle node XIN, and a sink draws
+a standing 1.25 uA through it from the node X. OUT sits a VSG above XIN, out
+of the OTA's low-gain region at every current: at 1 nA of rectifier current
+OUT was 0.84 V at sf, 125 C, 5.5 V (an operating point of this run's decks,
+outside the project) against 0.16 V before. XIN falls as the input cascode
+takes more current, so OUT hardly rises with the rectifier's current: at
+6 uA it was 1.35 to 1.52 V at the four points looked at, where a PMOS diode
+in its place put it at 1.74 to 2.14 V. The OTA sources the standing current
+in both phases, so its part of the input offset is stored in track and
+cancelled in compare. The shifts tried before it, each in decks outside the
+project (not committed): an NMOS diode (0.6 to 0.9 V of shift, most of it
+body effect); a sink gated from VC (in triode, up to 4.9 mV of residual);
+a PMOS diode with its well on OUT (the offset rows met, the loop missed at
+3.0 V, attempt 1 above); a common-gate PMOS with its gate on VSS (45.1
+degrees at ff, 125 C, 5.5 V, OUT too low when hot).
+
+The preset (row D3). For 80 to 150 ns after PHI falls, two switches in
+series join the buffer input, and through the buffer switch OUT, to a replica
+30 to 60 mV below the buffer's trip, so compare starts where the OTA's gain is
+high and CMP stays 0. ``tests/cases/peak_compare_error.spice`` measures what
+is left: HOLD and OTAP are held by a source at the trough level, OUT rails
+low in late track as in the offset bench, and the deck finds the reference at
+which the buffer's output crosses VDD/2 by a DC sweep with PHI low (the DC
+offset) and the reference at which CMP flips at the latch by bisecting it
+over nine transients (8 uV). ``tests/test_peak_compare_error.py`` holds them
+within 0.2 mV at tt, 27 C, 5 V at the VTH2 trough. The same deck at five
+points and both thresholds on commit 214bbbf (run by hand, not in CI):
+
+.. list-table:: Reference at the latch less the DC offset, mV
+   :header-rows: 1
+
+   * - point
+     - VTH1
+     - VTH2
+   * - tt, 27 C, 5.0 V
+     - -0.051
+     - -0.059
+   * - sf, 125 C, 5.5 V
+     - -0.035
+     - -0.043
+   * - fs, 125 C, 5.5 V
+     - -0.168
+     - -0.160
+   * - ss, 125 C, 3.0 V
+     - -0.121
+     - -0.129
+   * - ff, -40 C, 5.5 V
+     - -0.027
+     - -0.066
+
+The compare error is within the 0.2 mV of row D3 at every point, against
+-0.4 to -1.0 mV before. The split of the residual into its four parts was not
+run again here.
+
+The loop margin with 50 fF (row D4). Row D4 sets a target of 55 degrees on
+the schematic with 50 fF added on the mirror node, so that the layout leaves
+room under the row. It is missed. Four attempts, each with 50 fF on the
+mirror node in decks outside the project (not committed):
+
+1. The PMOS diode shift with the 5:1 mirror: 52.1 degrees at least over the
+   seven points of the short form (ff, 125 C, 5.5 V).
+2. The same with a 6:1 mirror, a crossover a sixth lower: 59.2 degrees, but
+   the VTH1 residual rose with the loop's time constant (2.07 mV in 10
+   samples at fs, 125 C, 5.5 V; 2.23 mV without mismatch at sf, 27 C, 5.0 V).
+   Not taken.
+3. The diode shift at 2.5 uA: 52.5 degrees (ss, 125 C, 3.0 V).
+4. The common-gate shift that the cell now has: 49.0 degrees at ff, 125 C,
+   5.5 V, over nine points of the release form.
+
 Device voltages
 ---------------
 
@@ -652,13 +753,16 @@ Open items
 ----------
 
 - The layout of gc_peak_compare (``gallerycells:cell:gc_peak_compare``).
-- B1: the turn-off level and the fall of HOLD after the trough.
+- B1: HOLD still falls 1.61 to 3.43 mV after the trough in the smoke bench,
+  against 0.5 mV; a first-order loop of the plan's crossover alone falls
+  0.8 mV after a V1 trough.
 - V1: device voltages past 5.5 V at the PHI edges at 5.5 V.
-- The residual rows: the VTH2 residual misses 2 mV by up to 1.34 mV
-  without mismatch, and the mismatch rows miss at four of ten corner and
-  threshold pairs by up to 0.49 mV (the fall of HOLD, B1).
-- peak_loop on the extracted cell, once the layout exists; its margin is
-  1 degree over the row on the schematic.
+- The VTH1 mismatch row at sf_3v0_cold in the release form: 2.185 mV, after
+  three attempts (above).
+- The design targets of rows D2 and D4: the systematic VTH1 residual within
+  1.6 mV (1.663 mV at three points) and 55 degrees with 50 fF on the mirror
+  node (49.0 degrees).
+- peak_loop on the extracted cell, once the layout exists.
 - The sizing's mirror-node capacitance, which leaves out the OTA's output
   capacitance at low OUT levels (a factor of 2.5 in the pole at sf, 125 C,
-  5.5 V).
+  5.5 V before the level shift; not compared again since).
