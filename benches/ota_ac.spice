@@ -27,7 +27,7 @@ vlev VLEV 0 {vdd}
 irect VLEV RIN 0.6u
 icasc VLEV RVC 5u
 xcasc RVC RVC 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 m=1
-xrect RIN ROUT RVC 0 0 gc_rect_mirror
+xrect RIN ROUT RXIN RXOUT RVC 0 0 gc_rect_mirror
 vrout ROUT 0 {vdd/2}
 vtrip LEVEL RIN 0
 

@@ -375,30 +375,36 @@ source's nodes and left its readings as they were; it gave 71.6 degrees
 against the closed loop's 68.8, because the double injection hardly depends
 on which way the source points.
 
-A step of VIN by 0.1 mV in track overshoots by 0.58 %. A second-order loop
-of 68.0 degrees would overshoot by 2.6 %, and 0.58 % belongs to one of about
-76 degrees, so the rule of thumb does not hold for this loop, which has more
-than two poles near its crossover (the mirror-node pole at about four times
-the crossover and the OTA's own poles). That comparison is a listed miss of
+The figures above are from before the level shift (commit 511eb60). With
+the level shift (commit 214bbbf, the short form's runs copied into the
+folders that the tests read) the probe gives 79.0 degrees at tt, 27 C, 5 V
+(VTH2 trough, 0.12 uA) and the closed loop 79.8 degrees, 7.35 and 7.46 MHz,
+and the reversed probe still prints 0 degrees.
+
+A step of VIN by 0.1 mV in track overshot by 0.58 % before the level shift,
+where a second-order loop of 68.0 degrees would overshoot by 2.6 %. With the
+level shift it overshoots by 7.3 % at a margin of 79.0 degrees, where a
+second-order loop would not overshoot at all. So the rule of thumb does not
+hold for this loop, which has more than two poles near its crossover, and
+the common-gate shift, whose gate follows XIN, adds a slow pole and zero of
+its own that the margin does not show. That comparison is a listed miss of
 the test (xfail, strict); the closed-loop run above is the second look that
-holds.
+holds. The offset bench, which runs the real troughs, is what judges the
+stored level.
 
 The sizing's mirror-pole check (R3, ``make sizing``) estimates the pole from
-the mirror's gm/Id at 0.6 uA and its node capacitance. At tt, 27 C, 5 V it
-gives 23.4 MHz against the bench's 28.4 MHz (VTH2) and 31.1 MHz (VTH1), and
-a crossover of 6.96 MHz against 6.84 MHz; the test holds them within 35 % and
-20 %. At fs, 125 C, 3.0 V, its point of least margin, the sizing gives
-19.1 degrees for the mirror pole and the bench 19.2 degrees at the VTH2
-trough. Where the bench's margin is least (sf, 125 C, 5.5 V) the sizing is
-wrong by a factor of 2.5: 18.5 MHz against the bench's 7.5 MHz, so
-17.3 degrees against 34.1. An operating point there, from a deck outside
-the project (not committed), puts OUT at 0.52 V and gm = 7.9 uS on the five
-mirror units, so the node holds about 168 fF against
-the sizing's 71 fF. The OTA's output capacitance rises at low OUT levels,
-where its NMOS cascode boosters lose gain (see the section on sizing
-checks), and the sizing counts the OTA's drains alone. That comparison is a
-listed miss of the test (xfail, strict). The sizing's node estimate is to be
-mended when the layout's wiring is added to it.
+the mirror's gm/Id at 0.6 uA and its node capacitance, counting the OTA's
+output on the node. Before the level shift, at tt, 27 C, 5 V, it gave
+23.4 MHz against the bench's 28.4 MHz (VTH2) and 31.1 MHz (VTH1), and where
+the bench's margin was least (sf, 125 C, 5.5 V) 18.5 MHz against the bench's
+7.5 MHz, because OUT sat at 0.52 V where the OTA's output capacitance rises.
+With the level shift the OTA's output no longer loads the mirror node: at
+tt the bench's pole is 48.5 MHz against the sizing's 23.4 MHz (outside the
+35 % that the test holds, now the listed miss), and at sf, 125 C, 5.5 V it is
+14.7 to 16.2 MHz against 18.5 MHz, with crossovers of 5.42 to 5.68 MHz
+against 5.77 MHz, which the test now holds. The sizing's pole check is
+conservative where it misses. Its node estimate is to be mended when the
+layout's wiring is added to it.
 
 The offset bench
 ----------------

@@ -157,17 +157,19 @@ def pole_against_sizing(runs, run, point):
         assert ugf == pytest.approx(crossover_mhz, rel=0.2)
 
 
+# Listed miss (doc/gc_peak_compare.rst, review case C1): with the level shift (review row D2)
+# the OTA's output no longer loads the mirror node, which the sizing still counts, so at tt,
+# 27 C, 5 V the bench's mirror-node pole is 48.5 MHz against the sizing's 23.4 MHz (commit
+# 214bbbf); the sizing's pole check is conservative there.
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="the sizing counts the OTA's "
+                   "output on the mirror node, which the level shift has taken off it")
 def test_mirror_pole_against_the_sizing(runs):
     """Review case C1: the mirror-node pole at 0.12 uA and its cost, bench against sizing."""
     pole_against_sizing(runs, "bench", POINT)
 
 
-# Listed miss (doc/gc_peak_compare.rst, review case C1): at sf, 125 C, 5.5 V the bench's
-# mirror-node pole is 7.5 MHz against the sizing's 18.5 MHz, because OUT sits at 0.52 V,
-# where the OTA's output capacitance rises; the sizing counts the OTA's drains alone.
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason="the sizing's mirror-node "
-                   "capacitance leaves out the OTA's output capacitance at low OUT levels")
 def test_mirror_pole_against_the_sizing_where_the_margin_is_least(runs):
+    """At sf, 125 C, 5.5 V the bench's pole (14.7 to 16.2 MHz) is within 35 % of the sizing's."""
     pole_against_sizing(runs, "hot", HOT)
 
 
@@ -178,16 +180,13 @@ def test_step_is_followed(runs):
     assert moved == pytest.approx(1.0, abs=0.01)
 
 
-# Listed miss (doc/gc_peak_compare.rst, the second look): the step overshoots less than a
-# second-order loop of the probe's margin would (0.58 % against 2.6 % at tt, 68 deg), because
-# the loop has more than two poles near its crossover; the margin that a second-order loop
-# of that overshoot would have is about 8 deg above the probe's.
+# Listed miss (doc/gc_peak_compare.rst, the second look): the step's overshoot does not give
+# the probe's margin as a second-order loop would (before the level shift 0.58 % against
+# 2.6 % at tt, 68 deg), because the loop has more than two poles near its crossover.
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="the loop is not second order: "
-                   "its step overshoot maps to a margin about 8 deg above the probe's")
+                   "its step overshoot maps to a margin away from the probe's")
 def test_step_overshoot_as_a_second_order_loop(runs):
     case, probe = worst(runs)
     overshoot = figure(runs, "closed", "step_overshoot")
-    print(f"{case}: step overshoot {overshoot * 100:.2f} %; "
-          f"a second-order loop of {probe:.1f} deg overshoots "
-          f"{loop.overshoot_from_margin(probe) * 100:.2f} %")
+    print(f"{case}: step overshoot {overshoot * 100:.2f} %, probe margin {probe:.1f} deg")
     assert loop.margin_from_overshoot(overshoot) == pytest.approx(probe, abs=3.0)

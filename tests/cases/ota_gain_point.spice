@@ -17,7 +17,7 @@ cfeed INNF 0 1
 irect VLEV RIN {current}
 icasc VLEV RVC 2.5u
 xcasc RVC RVC 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 nf=1 m=1
-xrect RIN ROUT RVC 0 0 gc_rect_mirror
+xrect RIN ROUT RXIN RXOUT RVC 0 0 gc_rect_mirror
 vrout ROUT 0 {vdd/2}
 vtrip LEVEL RIN {step}
 
