@@ -26,56 +26,54 @@ the same cells, testbenches and faults. ``peak_offset`` runs in both.
 Measured runs
 -------------
 
-The CI run was made on a fresh clone of commit 550b8b6 (the unit check of
-transistor rows and the tenth fault, ``bank_finger_width``) with an empty
-HOME, alone on the 8-core machine under ``taskset -c 0,1 .ci/run``, so
-``nproc`` and ``-j`` are 2. It passed (rc 0, SIGNOFF OPEN, 10 of 10 faults)
-in 1279 s. The run before it, on commit 81ea8ee with nine faults, took
-1153 s; the new fault builds every cell again and runs ``make units``, and
-the faults' step grew from 411 s to 480 s. The release form ran on a fresh
-clone of commit 511eb60 on all eight cores (``make release-signoff``, build
-included), and ended in SIGNOFF FAIL only because ``signoff/pending`` had no
-rows under ``gc_qmeter_release`` yet; they were added from its figures.
+The CI run was made on a fresh clone of commit 0bb3527 (gc_peak_compare with
+the level shift and the preset, five more cells and the compare-error test)
+with an empty HOME, alone on the 8-core machine under ``taskset -c 0,1
+.ci/run``, so ``nproc`` and ``-j`` are 2. It passed (rc 0, SIGNOFF OPEN, 10
+of 10 faults) in 1539 s. The run before it, on commit 550b8b6, took 1279 s:
+``peak_offset`` now takes 9.4 cycles a run on average against 8.0 (the
+release form's 245 runs), which moved the testbench rows from 374 s to
+612 s, and the compare-error test added about 50 s to pytest.
 
 .. list-table:: Wall minutes on two cores, against the plan's shares
    :header-rows: 1
 
    * - step
      - plan
-     - short form, 550b8b6, 2 cores
+     - short form, 0bb3527, 2 cores
      - what the step holds
    * - install, build, blocks
      - 5
-     - 2.7
-     - packages and tools (0 s), layout 27 s, block 54 s, wiring 34 s,
-       device tables 48 s, schematics, benches, rings, units and sizing 3 s
+     - 2.8
+     - packages and tools (0 s), layout 27 s, block 41 s, wiring 38 s,
+       device tables 57 s, schematics, benches, rings, units and sizing 3 s
    * - pytest
      - 4
-     - 2.7
-     - ``make test`` 163 s with the venv and the netlists; 516 passed and 4
-       listed misses in 134 s
+     - 3.6
+     - ``make test`` 216 s with the venv and the netlists; 529 passed and 4
+       listed misses in 196 s
    * - DRC, LVS, extraction of every cell and block
      - 7
-     - 3.0
-     - DRC 25 s, LVS 78 s, extraction 80 s, partly at the same time
+     - 4.3
+     - DRC 33 s, LVS 86 s, extraction 140 s, partly at the same time
    * - testbenches in the short form
      - 22
-     - 6.2
-     - 374 s: ``ota_ac``, ``ota_booster`` and ``peak_loop`` at seven points,
+     - 10.2
+     - 612 s: ``ota_ac``, ``ota_booster`` and ``peak_loop`` at seven points,
        ``peak_offset`` at seven points and 10 samples
    * - faults
      - 12
-     - 8.0
-     - 480 s for the ten faults, ``tail_quarter`` with ``ota_ugf`` at seven
+     - 7.6
+     - 453 s for the ten faults, ``tail_quarter`` with ``ota_ugf`` at seven
        points
    * - comparisons after the sign-off
      - none
-     - 1.6
-     - ``make test-after-signoff``, 10 passed and 3 listed misses in 95 s
+     - 1.5
+     - ``make test-after-signoff``, 10 passed and 3 listed misses in 91 s
    * - total
      - 50
-     - 21.3
-     - the signoff step took 854 s of wall time, because its checks overlap
+     - 25.7
+     - the signoff step took 1066 s of wall time, because its checks overlap
 
 .. list-table:: The release form, commit 511eb60, 8 cores
    :header-rows: 1
@@ -96,8 +94,8 @@ rows under ``gc_qmeter_release`` yet; they were added from its figures.
 
 Review case C5 (the hour on two cores) closed with the run on commit
 81ea8ee. What will come next (the layout of gc_peak_compare, the ring-down
-at tt twice, the clock testbenches and ``swapped_phases``) has 28.7 minutes
-of the 50 left after the run on commit 550b8b6.
+at tt twice, the clock testbenches and ``swapped_phases``) has 24.3 minutes
+of the 50 left after the run on commit 0bb3527.
 
 Cost of each testbench
 ----------------------
