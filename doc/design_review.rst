@@ -627,7 +627,8 @@ run exists and passes.
        PMOS clamp on the buffer input with its gate on VC, which through a
        transmission-gate buffer switch holds OUT below about 3 V in compare.
        At 5.5 V the PHI edges still take nodes 60 mV to 0.28 V past the
-       rails (5.77 V at most). Open: ``gallerycells:review:V1``.
+       rails (5.77 V at most; 5.80 V with the level shift and the preset,
+       commit 0bb3527). Open: ``gallerycells:review:V1``.
      - ``tests/test_peak_smoke.py``: every device within its ratings at tt,
        27 C, 5 V and at ss, 125 C, 3.0 V; the 5.5 V point is a listed miss.
    * - D1

@@ -752,8 +752,12 @@ NMOS, the long reset and the buffer-input clamp (through a transmission-gate
 buffer switch) mended these: at tt, 5 V and at ss, 125 C, 3.0 V every device
 is within its ratings. At fs, 125 C, 5.5 V the edges of PHI still take a few
 nodes 60 mV to 0.28 V past the rails (BIN to -0.28 V when the buffer switch
-closes), so 55 device voltages exceed 5.5 V, the largest 5.77 V on the
-clamp's dummies. That case is a listed miss under ``gallerycells:review:V1``.
+closes). Before the level shift and the preset 55 device voltages exceeded
+5.5 V there, the largest 5.77 V on the clamp's dummies; on commit 0bb3527
+76 do, the largest 5.80 V (\|Vgs\| of the buffer-input clamp's dummy, at the
+PHI edge), counted with ``gallerycells.voltages`` on the smoke bench's
+transient by a script outside the project. That case is a listed miss under
+``gallerycells:review:V1``.
 
 Open items
 ----------

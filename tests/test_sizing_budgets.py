@@ -279,8 +279,8 @@ def test_turn_off_level_by_hand():
 
 def test_turn_off_just_inside_and_just_past():
     off = b.turn_off_level(0.8, 20.0)
-    assert b.turn_off_check(0.8, 20.0, off - 0.0501).ok
-    assert not b.turn_off_check(0.8, 20.0, off - 0.0499).ok
+    assert b.turn_off_check(off, off - 0.0501).ok
+    assert not b.turn_off_check(off, off - 0.0499).ok
 
 
 @pytest.mark.parametrize("call", [
@@ -290,8 +290,8 @@ def test_turn_off_just_inside_and_just_past():
     lambda: b.settle_check("long", 1e-9),
     lambda: b.trip_check(float("nan"), 1.0),
     lambda: b.turn_off_level(0.7, 20.0, cut=1.0),
-    lambda: b.turn_off_check(0.7, 0.0, 0.4),
-    lambda: b.turn_off_check(0.7, 20.0, None),
+    lambda: b.turn_off_check(0.0, 0.4),
+    lambda: b.turn_off_check(0.7, None),
 ])
 def test_switch_budgets_garbled_fail(call):
     with pytest.raises(BudgetError):

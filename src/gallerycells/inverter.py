@@ -91,15 +91,8 @@ class Inverter:
         Written from the stage's sizes, not from the generator's parameters:
         a dummy of full size at each end of each row.
         """
-        found = []
-        for row in self.rows():
-            letter = row.kind.upper()
-            units = [(f"{letter}D0", row.w, row.l, 1)]
-            units += [(f"{letter}F{index}", row.w, row.l, 1)
-                      for index in range(1, row.fingers + 1)]
-            units.append((f"{letter}D{row.fingers + 1}", row.w, row.l, 1))
-            found.append((f"{row.kind}-type", units))
-        return found
+        return [rows.unit_row(row.kind, "DFD", row.w, row.l, row.fingers, row.w)
+                for row in self.rows()]
 
     def probes(self):
         found = []

@@ -126,6 +126,21 @@ def place_sides(script, sides, devices, probes, gap, clearance, kit, well_gap=WE
     return placed, rings
 
 
+def unit_row(kind, roles, w, l, fingers, dummy_w):
+    """One row of the unit check for a side of fingers between two dummies.
+
+    Names its units as place_sides does (kind in capitals, role, index) and
+    returns (label, [(name, w, l, fingers)]): roles gives the roles of the
+    left dummy, the fingers and the right dummy, dummy_w the dummies' width.
+    """
+    first, finger, last = roles
+    letter = kind.upper()
+    units = [(f"{letter}{first}0", dummy_w, l, 1)]
+    units += [(f"{letter}{finger}{index}", w, l, 1) for index in range(1, fingers + 1)]
+    units.append((f"{letter}{last}{fingers + 1}", dummy_w, l, 1))
+    return f"{kind}-type", units
+
+
 def distinct(units):
     """The distinct parameter dictionaries of some units, in the order of first use."""
     seen = []

@@ -104,15 +104,8 @@ class Switch:
         Written from the switch's sizes, not from the generator's parameters:
         a dummy of half the width at each end of each side.
         """
-        found = []
-        for side in self.sides():
-            letter = side.kind.upper()
-            units = [(f"{letter}A0", side.w / 2, side.l, 1)]
-            units += [(f"{letter}S{index}", side.w, side.l, 1)
-                      for index in range(1, side.fingers + 1)]
-            units.append((f"{letter}B{side.fingers + 1}", side.w / 2, side.l, 1))
-            found.append((f"{side.kind}-type", units))
-        return found
+        return [rows.unit_row(side.kind, "ASB", side.w, side.l, side.fingers, side.w / 2)
+                for side in self.sides()]
 
     def probes(self):
         found = []

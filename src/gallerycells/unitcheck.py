@@ -57,16 +57,14 @@ def gate_size(gate, diff, poly):
     box = gate.bbox()
     sides = diff - poly
 
-    def touches(edge):
-        return not sides.overlapping(db.Region(edge)).is_empty()
+    def touches(x0, y0, x1, y1):
+        """Whether diffusion outside the poly fills a strip one dbu wide along an edge."""
+        return not sides.overlapping(db.Region(db.Box(x0, y0, x1, y1))).is_empty()
 
-    def strip(x0, y0, x1, y1):
-        return db.Box(x0, y0, x1, y1)
-
-    across_x = (touches(strip(box.left - 1, box.bottom, box.left, box.top))
-                and touches(strip(box.right, box.bottom, box.right + 1, box.top)))
-    across_y = (touches(strip(box.left, box.bottom - 1, box.right, box.bottom))
-                and touches(strip(box.left, box.top, box.right, box.top + 1)))
+    across_x = (touches(box.left - 1, box.bottom, box.left, box.top)
+                and touches(box.right, box.bottom, box.right + 1, box.top))
+    across_y = (touches(box.left, box.bottom - 1, box.right, box.bottom)
+                and touches(box.left, box.top, box.right, box.top + 1))
     if across_x == across_y:
         return None
     return (box.height(), box.width()) if across_x else (box.width(), box.height())
@@ -90,11 +88,9 @@ def transistor_units(path):
     diff_layer = layout.find_layer(db.LayerInfo(*LAYERS["diff"]))
     failures = []
 
-    # the diffusion of each placed kit device
+    # the diffusion of each placed kit device; a file without diffusion has none
     units = []
-    for instance in top.each_inst():
-        if diff_layer is None:
-            break
+    for instance in top.each_inst() if diff_layer is not None else ():
         region = db.Region(instance.cell.begin_shapes_rec(diff_layer)).transformed(
             instance.cplx_trans)
         if region.is_empty():

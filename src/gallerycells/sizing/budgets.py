@@ -328,11 +328,11 @@ def turn_off_level(level, gm_id, cut=TURN_OFF_CUT):
     return level - math.log(cut) / gm_id
 
 
-def turn_off_check(level, gm_id, floor, margin=TURN_OFF_MARGIN, cut=TURN_OFF_CUT):
-    """B1: the rectifier turns off (cut times below its least track current) above a floor."""
-    off = turn_off_level(level, gm_id, cut)
-    floor, margin = positive("floor", floor), positive("margin", margin)
-    figure = off - floor
+def turn_off_check(level, floor, margin=TURN_OFF_MARGIN):
+    """B1: OUT where the rectifier has turned off (a cut below its least track current) lies
+    margin or more over the OTA's output floor."""
+    level, floor = positive("level", level), positive("floor", floor)
+    margin = positive("margin", margin)
+    figure = level - floor
     return Verdict("rectifier turn-off over floor", figure, margin, "V", figure >= margin,
-                   f"turns off at {off:.3f} V, {cut:g} times below its current at "
-                   f"{level:.3f} V, floor {floor:.3f} V")
+                   f"OUT at {level:.3f} V, floor {floor:.3f} V")

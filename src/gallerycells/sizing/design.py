@@ -234,8 +234,8 @@ PEAK = (
     Group("shift_ref", "nfet", 4.0, 5.0, 1, SHIFT_CURRENT,
           "diode of the shift's sink, fed from the IBR reference", part="shift_sink"),
     Group("shift_sink", "nfet", 4.0, 5.0, 1, SHIFT_CURRENT,
-          "sink of the shift's standing current below the shift, wide so that it stays "
-          "saturated down to 0.15 V", part="shift_sink"),
+          "sink of the shift's standing current below the shift, wide so that it works in "
+          "weak inversion, where it needs the least drain voltage", part="shift_sink"),
     Group("feed_shift", "pfet", 4.0, 2.5, 1, SHIFT_CURRENT,
           "feed of the shift's sink diode, a branch of the IBR reference", part="feed_p"),
     Group("feed_replica", "pfet", 4.0, 2.5, 1, REPLICA_CURRENT,

@@ -168,8 +168,8 @@ class PeakCompare:
         current alone: OUT = XIN + the shift's VSG at that current.
         """
         found = []
+        current = I_RECT_LEAST / K_RECT
         for condition in self.design.conditions:
-            current = I_RECT_LEAST / K_RECT
             cascode = self.design.point("cascode_in", condition, current)
             mirror = self.design.point("mirror_in", condition, current)
             gate = self.design.point("cascode_bias", condition)["vgs"]
@@ -177,14 +177,10 @@ class PeakCompare:
                          gate - budgets.turn_off_level(cascode["vgs"], cascode["gm_id"]))
             level = middle + self.design.point("shift", condition, SHIFT_CURRENT)["vgs"]
             floor = self.design.refn(condition) + self.design.point("cascode_n", condition)["vdsat"]
-            figure = level - floor
-            verdict = budgets.Verdict(
-                "rectifier turn-off over floor", figure, budgets.TURN_OFF_MARGIN, "V",
-                figure >= budgets.TURN_OFF_MARGIN,
-                f"OUT at {level:.3f} V with XIN at {middle:.3f} V, floor {floor:.3f} V")
-            found.append((verdict.figure, condition, verdict))
-        _, condition, verdict = min(found, key=lambda item: item[0])
-        return tagged("B1", verdict, f", at {condition}")
+            verdict = budgets.turn_off_check(level, floor)
+            found.append((verdict.figure, condition, middle, verdict))
+        _, condition, middle, verdict = min(found, key=lambda item: item[0])
+        return tagged("B1", verdict, f", XIN at {middle:.3f} V, at {condition}")
 
     def out_ceiling_check(self):
         """OUT at the largest rectifier current stays OUT_HEADROOM below VDD."""
