@@ -75,6 +75,12 @@ release form's 245 runs), which moved the testbench rows from 374 s to
      - 25.7
      - the signoff step took 1066 s of wall time, because its checks overlap
 
+The review mends on commit 4e418e9 (no new cell, testbench or fault) ran the
+same way: rc 0, SIGNOFF OPEN, 10 of 10 faults, 1602 s (``make test`` 233 s,
+signoff 1095 s with its testbench rows 648 s and faults 445 s, comparisons
+after it 80 s). The 63 s between the two runs are in the steps that the
+machine's timing moves run to run; nothing was added.
+
 .. list-table:: The release form, commit 511eb60, 8 cores
    :header-rows: 1
 
