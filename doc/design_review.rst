@@ -16,7 +16,8 @@ device-voltage check on its smoke transient. Row D1 came from a clean-clone
 CI run on two cores, and its fix is the two forms of the sign-off. Rows D2
 to D5 are the plan's review rows of the same ids: D2 to D4 from a split of
 the peak detector's residual by simulation, D5 from a random draw of layout
-faults. Read a row
+faults. Row X1 came from running gc_peak_compare with its built cells
+extracted. Read a row
 from left to right: the failing case, its severity in the words of the design
 review of the plan, the fix that the architecture plan now holds, and the test
 or run that must show the fault gone. Where a later finding broke an earlier
@@ -744,3 +745,10 @@ run exists and passes.
        each of two rows drawn at the other row's length, a unit one finger
        short, unequal gates in one unit, a missing unit, and a missing or
        garbled GDS.
+   * - X1
+     - With the built cells extracted, the loop is unstable at 0.12 uA at
+       tt, and both systematic offset rows fail.
+     - binding rows fail after extraction
+     - open, in ``signoff/pending``
+     - both benches on the extracted cells, commit 9340c74, outside the
+       project

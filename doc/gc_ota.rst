@@ -226,7 +226,7 @@ Each form of the sign-off holds three rows of the project's own beside the
 specification's two: ``ota_booster_pm`` (at least 45 degrees),
 ``ota_low_gain`` (at least 80 dB) and ``ota_supply`` (211.5 uA to 258.5 uA,
 within 10 % of the sized 235 uA). ``signoff/gc_qmeter.toml`` runs them at
-the short form's seven points, ``signoff/gc_qmeter_release.toml`` at every
+the short form's ten points, ``signoff/gc_qmeter_release.toml`` at every
 corner and point.
 
 Second methods

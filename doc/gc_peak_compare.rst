@@ -275,8 +275,9 @@ outside it: OTAP, a gate of the OTA's pair, is the loop's input, and HOLD, the
 hold capacitor with the rectifier's output, its return. A DC current source
 into HOLD stands for C_H times the input slope, so that the rectifier sinks
 0.12 uA or 6 uA, and VIN sits at each threshold's trough level (0.05 VDD and
-0.408 VDD) with SEL on that threshold. Every load that the cell puts on the
-mirror node in track is there, because the bench instantiates the cell.
+0.408 VDD) with SEL on that threshold. Every device that the cell puts on
+the mirror node in track is there. The schematic cells carry no junction or
+wiring capacitance.
 
 The loop gain comes from Middlebrook's double injection with one probe: a
 voltage run (a 0 V source from OTAP to HOLD with ac 1) gives
@@ -350,7 +351,10 @@ extracted cell will have less margin. With 50 fF added on the mirror node
 the margin falls to 49.0 degrees at ff, 125 C, 5.5 V (a deck outside the
 project, not committed), under the 55 degrees that review row D4 sets as a
 target before the layout; the attempts are in the section on the level
-shift below. The cell is mended at the layout, never the row.
+shift below. With the built cells extracted in place of their schematics the
+loop fails. It is unstable at 0.12 uA at tt, because of the capacitance
+across gc_pc_shift (its drain junction to its well on OUT, and its
+drain-to-source wiring). The cell is mended at the layout, never the row.
 
 Second look and the mirror pole (review case C1)
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -575,6 +579,11 @@ Before the level shift (commit 511eb60) the VTH2 residual reached -3.338 mV
 and missed the row at 13 points, and three of the ten mismatch figures
 missed.
 
+With the built cells extracted in place of their schematics both systematic
+rows fail, mostly from the wiring capacitance inside gc_rect_mirror. The
+VTH2 row fails at tt and at fs, 125 C, 5.5 V, and the VTH1 row at fs, 125 C,
+5.5 V.
+
 One mismatch row misses: VTH1 at sf_3v0_cold (sf, -40 C, 3.0 V), 2.185 mV.
 There the residual is positive and spreads more than elsewhere (sigma
 0.46 mV). At -40 C the level shift's VSG is about 1 V, and in compare its
@@ -772,7 +781,13 @@ Open items
 - The design targets of rows D2 and D4: the systematic VTH1 residual within
   1.6 mV (1.663 mV at three points) and 55 degrees with 50 fF on the mirror
   node (49.0 degrees).
-- peak_loop on the extracted cell, once the layout exists.
+- The loop with the built cells extracted in place of their schematics. It
+  is unstable at 0.12 uA at tt, because of the capacitance across
+  gc_pc_shift.
+- Both systematic offset rows with the built cells extracted in place of
+  their schematics. They fail, mostly from the wiring capacitance inside
+  gc_rect_mirror.
+- peak_loop and peak_offset on the extracted cell, once the layout exists.
 - The sizing's mirror-node capacitance, which leaves out the OTA's output
   capacitance at low OUT levels (a factor of 2.5 in the pole at sf, 125 C,
   5.5 V before the level shift; not compared again since).

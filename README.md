@@ -581,7 +581,9 @@ degrees) is measured by the `peak_loop` testbench, also an xschem testbench
 breaks the loop between the pins OTAP and HOLD with a Middlebrook probe, at
 both threshold troughs and at 0.12 uA and 6 uA of rectifier current, and
 prints `pm_deg`, the lowest margin of the four cases. While the cell has no
-layout it runs on the schematic:
+layout it runs on the schematic, with its cells' schematics. With the built
+cells extracted, the loop is unstable and the offset rows fail. To run it on
+the schematic:
 
 ```
 signoff sim signoff/gc_qmeter.toml peak_loop --schematic    # all corners and points
@@ -594,10 +596,12 @@ testbench (`xschem/tb/peak_offset.sch`, netlisted into
 track and compare cycles of one sample, pauses at each latch instant, and
 sets the reference of the next cycle from what CMP did, until it finds the
 reference at which CMP flips. It prints the trip level less the true trough
-at each threshold. While the cell has no layout it runs on the schematic:
+at each threshold. While the cell has no layout it runs on the schematic,
+with its cells' schematics. With the built cells extracted, the loop is
+unstable and the offset rows fail. To run it on the schematic:
 
 ```
-signoff sim signoff/gc_qmeter.toml peak_offset --schematic    # the short form: 7 points and 10 samples
+signoff sim signoff/gc_qmeter.toml peak_offset --schematic    # the short form: 10 points, 10 samples at two corners
 ```
 
 At the start of compare OUT is preset for a short delay to a replica just
@@ -659,7 +663,7 @@ runs:
 
 | configuration | includes | points | run by |
 | --- | --- | --- | --- |
-| `signoff/gc_qmeter.toml` | `signoff/gc_qmeter.limits.toml` (short form) | each row at seven points: tt; ss at 125 C, 3.0 V; sf at 125 C, 3.0 V and 5.5 V; ff and fs at 125 C, 5.5 V; ff at -40 C, 5.5 V; 10 mismatch samples at fs, 125 C, 5.5 V | CI, `make signoff` |
+| `signoff/gc_qmeter.toml` | `signoff/gc_qmeter.limits.toml` (short form) | each row at ten points: tt; ss at 125 C, 3.0 V; sf at 125 C, 3.0 V and 5.5 V; sf at -40 C, 3.0 V and 5.0 V; ff at 125 C, 3.0 V and 5.5 V; fs at 125 C, 5.5 V; ff at -40 C, 5.5 V; 10 mismatch samples at sf, -40 C, 3.0 V and at ff, -40 C, 5.5 V | CI, `make signoff` |
 | `signoff/gc_qmeter_release.toml` | `signoff/gc_qmeter_release.limits.toml` (release form) | every row at five corners over the whole supply and temperature range (45 points), 40 mismatch samples at each corner | `make release-signoff`, before a release and when a block changes |
 
 The two limits files are copies of the locked specification, which `signoff`
