@@ -490,7 +490,8 @@ run exists and passes.
        ``signoff run``. The release form runs the 40 samples of
        ``peak_offset`` at all five corners (``doc/gc_peak_compare.rst``);
        signoff shares each sample run between the two rows, 200 runs in all.
-       The short form that CI runs holds 10 samples at fs, 125 C, 5.5 V.
+       The short form that CI runs holds 10 samples at sf, -40 C, 3.0 V
+       and at ff, -40 C, 5.5 V.
    * - A7
      - A random draw of 60 layout faults over 25 built cells caught 43. Two
        of the real faults passed, each one MiM dummy unit drawn at 0.9 W
@@ -640,7 +641,8 @@ run exists and passes.
        off; the ring-down and three layouts are still to come.
      - CI over the hour on every machine of this kind
      - Two locked forms with the same rows and limits: the short form in CI
-       (seven points, 10 samples at fs, 125 C, 5.5 V), the release form at
+       (its points and mismatch corners chosen again after each release-form
+       run), the release form at
        every point before a release, both including one design file. The
        project's own rows stand in each form at its points. ``peak_offset``
        searches in one transient of repeated cycles (6 to 10 a run), and

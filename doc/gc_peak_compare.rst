@@ -611,8 +611,9 @@ project, not committed):
    Not taken.
 
 The row stays listed in ``signoff/pending`` with 2.185 mV as its best figure
-in the release form; CI's short form (10 samples at fs, 125 C, 5.5 V) meets
-it at 1.153 mV.
+in the release form. CI's short form runs its 10 samples at sf_3v0_cold and
+ff_5v5_cold and misses the row at sf_3v0_cold too (2.614 mV, commit fdc0912),
+so the row is listed under the short form's key as well.
 
 Why HOLD falls after the trough (row B1)
 ----------------------------------------
@@ -776,8 +777,8 @@ Open items
   against 0.5 mV; a first-order loop of the plan's crossover alone falls
   0.8 mV after a V1 trough.
 - V1: device voltages past 5.5 V at the PHI edges at 5.5 V.
-- The VTH1 mismatch row at sf_3v0_cold in the release form: 2.185 mV, after
-  three attempts (above).
+- The VTH1 mismatch row at sf_3v0_cold: 2.185 mV in the release form, after
+  three attempts (above), and 2.614 mV in the short form.
 - The design targets of rows D2 and D4: the systematic VTH1 residual within
   1.6 mV (1.663 mV at three points) and 55 degrees with 50 fF on the mirror
   node (49.0 degrees).
