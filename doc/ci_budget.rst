@@ -17,8 +17,9 @@ With every row at its 45 points in CI, 2-core runs on clean clones took
 only ``ota_ac``, ``ota_booster`` and ``peak_loop`` in their rows, while the
 245 runs of ``peak_offset`` cost 446 CPU-minutes on their own and ran outside
 CI. So CI now runs the short form of the specification
-(``signoff/gc_qmeter.toml``: seven points, 10 mismatch samples at fs,
-125 C, 5.5 V, the ring-down at tt once it exists), and the release form
+(``signoff/gc_qmeter.toml``: ten points, 10 mismatch samples at sf, -40 C,
+3.0 V and at ff, -40 C, 5.5 V, the ring-down at tt once it exists), and the
+release form
 (``signoff/gc_qmeter_release.toml``: 45 points, 40 samples at each corner)
 runs before a release. Both forms include the same design file, so CI judges
 the same cells, testbenches and faults. ``peak_offset`` runs in both.
@@ -81,6 +82,17 @@ signoff 1095 s with its testbench rows 648 s and faults 445 s, comparisons
 after it 80 s). The 63 s between the two runs are in the steps that the
 machine's timing moves run to run; nothing was added.
 
+The lock copy that moved the short form to ten points and its mismatch rows
+to 10 samples at each of sf_3v0_cold and ff_5v5_cold (30 runs of
+``peak_offset``, 10 each of ``ota_ac``, ``ota_booster`` and ``peak_loop``,
+and ``tail_quarter`` at ten points) ran the same way on commit 7b05c41:
+rc 0, SIGNOFF OPEN, 10 of 10 faults, 1446 s (``make test`` 167 s, signoff
+1039 s with its testbench rows 500 s and faults 539 s, comparisons after it
+83 s). The testbench rows took less than the 648 s of the seven-point form,
+with 13 more runs of ``peak_offset``. The machine's speed moves between such
+runs (see the cost of each testbench below), so the two figures do not
+measure what a run costs.
+
 .. list-table:: The release form, commit 511eb60, 8 cores
    :header-rows: 1
 
@@ -114,23 +126,23 @@ Cost of each testbench
      - wall time of one run
      - how it was measured
    * - ``peak_offset``
-     - 17 (7 points, 10 samples at fs, 125 C, 5.5 V)
+     - 30 (10 points, 10 samples at sf_3v0_cold and at ff_5v5_cold)
      - 20.6 s for a run of 8 cycles, 30.6 s for one of 10, alone on one core
      - the tt and fs, 125 C, 5.5 V runs of the release form of commit 511eb60,
        run again side by side on two otherwise idle cores; in the release
        form itself, eight at a time on eight cores, the 245 runs took 17.0 to
        42.5 s (27.7 s on average)
    * - ``ota_ac``
-     - 7 for the rows, 7 more in ``tail_quarter``
+     - 10 for the rows, 10 more in ``tail_quarter``
      - 21.5 s on the extracted gc_ota, eight at a time
      - the 50 runs of the release form of commit 511eb60 (17.8 to 34.9 s),
        from the times of each run folder's deck and log
    * - ``ota_booster``
-     - 7
+     - 10
      - 12.9 s on the extracted gc_ota, eight at a time
      - the 45 runs of the same release form (at most 19.0 s)
    * - ``peak_loop``
-     - 7, on the gc_peak_compare schematic
+     - 10, on the gc_peak_compare schematic
      - 13.0 s, eight at a time
      - the 45 runs of the same release form (9.2 to 18.5 s)
 
